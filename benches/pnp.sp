@@ -1,0 +1,34 @@
+sisgap pnp pair, vbe1 and delta vbe against temperature, and the zero-tc gain they ask for
+.include cells/sisgap.spice
+
+vdd vdd 0 {vdd}
+vpd pdin 0 0
+rpd pdin pd 1k
+xdut vdd 0 pd vref sisgap
+cload vref 0 10p
+.nodeset v(vref)=1.2 v(xdut.vbg)=1.2 v(xdut.vbp)={vdd-1.2} v(xdut.err)=1.0 v(xdut.xcore.fold)=1.0
+.nodeset v(xdut.vbn)=1.05 v(xdut.xbias.core_n)=0.79 v(xdut.xbias.core_p)={vdd-1.2} v(xdut.xbias.cas_n)=1.8 v(xdut.xbias.tail)=0.075
+
+.control
+save v(xdut.xcore.e1) v(xdut.xcore.e2) v(vref)
+dc temp -40 85 5
+let vbe1 = v(xdut.xcore.e1)
+let dvbe = v(xdut.xcore.e1) - v(xdut.xcore.e2)
+let vbe1_25c = vbe1[13]
+let dvbe_25c_mv = dvbe[13] * 1e3
+let vbe1_slope = (vbe1[14] - vbe1[12]) / 10 * 1e3
+let dvbe_slope = (dvbe[14] - dvbe[12]) / 10 * 1e3
+let g_zero_tc = -vbe1_slope / dvbe_slope
+let vref_zero_tc = vbe1_25c + g_zero_tc * dvbe[13]
+let vbe1_cold = vbe1[0]
+let vbe1_hot = vbe1[25]
+echo "vbe1_v = $&vbe1_25c"
+echo "vbe1_cold_v = $&vbe1_cold"
+echo "vbe1_hot_v = $&vbe1_hot"
+echo "vbe1_slope_mv_per_k = $&vbe1_slope"
+echo "dvbe_mv = $&dvbe_25c_mv"
+echo "dvbe_slope_mv_per_k = $&dvbe_slope"
+echo "g_zero_tc = $&g_zero_tc"
+echo "vref_zero_tc_v = $&vref_zero_tc"
+.endc
+.end

@@ -1,0 +1,48 @@
+sisgap start-up on a supply ramp of {ramp} seconds with PD low
+.include cells/sisgap.spice
+.param ramp=1e-6
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vpd pdin 0 0
+rpd pdin pd 1k
+xdut vdd 0 pd vref sisgap
+cload vref 0 10p
+vramp rampend 0 {ramp}
+rramp rampend 0 1meg
+
+.control
+save v(vref) v(rampend) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+op
+let tramp = v(rampend)
+let tstop = tramp + 60e-6
+let tstep = tstop / 20000
+tran $&tstep $&tstop uic
+linearize
+
+let last = length(time) - 1
+let vfinal = v(vref)[last]
+let ibias_ua = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id][last]) * 1e6
+let istart_na = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id][last]) * 1e9
+echo "vref_v = $&vfinal"
+echo "ibias_ua = $&ibias_ua"
+echo "istart_na = $&istart_na"
+
+let outside = abs(v(vref) - vfinal) gt 0.005 * vfinal
+let index = vector(length(time))
+let lastout = vecmax(outside * index)
+let tsettle = (time[lastout + 1] - op1.tramp) * 1e6
+if tsettle < 0
+  let tsettle = 0
+end
+
+let ok = 0
+if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and istart_na le 20
+  let ok = 1
+end
+if ok > 0
+  echo "t_settle_us = $&tsettle"
+else
+  echo "gate: vref, bias current or start-up leg out of band, no figure"
+end
+.endc
+.end

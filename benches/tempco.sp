@@ -1,0 +1,48 @@
+sisgap vref against temperature, box method from -40 to 85 C
+.include cells/sisgap.spice
+
+vdd vdd 0 {vdd}
+vpd pdin 0 0
+rpd pdin pd 1k
+xdut vdd 0 pd vref sisgap
+cload vref 0 10p
+.nodeset v(vref)=1.2 v(xdut.vbg)=1.2 v(xdut.vbp)={vdd-1.2} v(xdut.err)=1.0 v(xdut.xcore.fold)=1.0
+.nodeset v(xdut.vbn)=1.05 v(xdut.xbias.core_n)=0.79 v(xdut.xbias.core_p)={vdd-1.2} v(xdut.xbias.cas_n)=1.8 v(xdut.xbias.tail)=0.075
+
+.control
+save v(vref) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+dc temp -40 85 5
+
+let points = length(v(vref))
+let ibias_ua = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let istart_na = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let vmax = vecmax(v(vref))
+let vmin = vecmin(v(vref))
+let vmean = mean(v(vref))
+let tc = (vmax - vmin) / vmean / 125 * 1e6
+let vref_25c = v(vref)[13]
+let ibias_25c = ibias_ua[13]
+echo "points = $&points"
+echo "vref_25c_v = $&vref_25c"
+echo "ibias_25c_ua = $&ibias_25c"
+echo "vref_min_v = $&vmin"
+echo "vref_max_v = $&vmax"
+
+* headroom of pair 2's tail over the sweep
+let margin = abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_min = vecmin(margin)
+echo "tail_margin_min_v = $&margin_min"
+
+* every point must be present, in band and on a started bias
+let ok = 0
+if points ge 26 and vmin ge 1.15 and vmax le 1.27 and vecmin(ibias_ua) ge 1.2 and vecmax(ibias_ua) le 3.2 and vecmax(istart_na) le 20
+  let ok = 1
+end
+if ok > 0
+  echo "tc_ppm = $&tc"
+else
+  echo "gate: missing point, vref, bias current or start-up leg out of band, no figure"
+end
+.endc
+.end

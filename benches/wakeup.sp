@@ -1,0 +1,41 @@
+sisgap wake-up from the PD falling edge to within 0.5 % of the final vref
+.include cells/sisgap.spice
+
+vdd vdd 0 {vdd}
+vpd pdin 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+rpd pdin pd 1k
+xdut vdd 0 pd vref sisgap
+cload vref 0 10p
+
+.control
+save v(vref) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 10n 65u
+linearize
+
+let last = length(time) - 1
+let vfinal = v(vref)[last]
+let ibias_ua = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id][last]) * 1e6
+let istart_na = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id][last]) * 1e9
+echo "vref_v = $&vfinal"
+echo "ibias_ua = $&ibias_ua"
+echo "istart_na = $&istart_na"
+
+* last sample outside the 0.5 % band, counted from the 50 % point of the pd edge
+let outside = abs(v(vref) - vfinal) gt 0.005 * vfinal
+let index = vector(length(time))
+let lastout = vecmax(outside * index)
+let twake = (time[lastout + 1] - 5.005e-6) * 1e6
+let drift = abs(v(vref)[last] - v(vref)[last - 500]) / vfinal * 100
+let vedge = v(vref)[500]
+
+let ok = 0
+if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and istart_na le 20 and drift le 0.05 and vedge le 0.01
+  let ok = 1
+end
+if ok > 0
+  echo "t_wake_us = $&twake"
+else
+  echo "gate: vref not off at the edge or unsettled, bias current or start-up leg out of band, no figure"
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+.subckt sisgap_gain vdd vss vbp enb err vbg
+
+* common source, same current density as the folding diode so err matches its drain
+xcs vbg err vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18.3 l=20 ad=5.31 as=5.31 pd=37.18 ps=37.18
+xld vbg vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one 2 uA reference unit
+
+* miller capacitor, accumulation: the gate sits above the well by vbg - err
+xcc1 err vbg err err sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcc2 err vbg err err sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* power-down clamp
+xpd vbg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds vbg at vss
+
+* wire estimate
+cw1 vbg vss 20f
+.ends sisgap_gain
