@@ -39,8 +39,6 @@ let drain_margin = da
 if db < da
   let drain_margin = db
 end
-echo "tail_margin_v = $&tail_margin"
-echo "pair1_drain_margin_v = $&drain_margin"
 
 * a dead, stuck or wrongly started circuit gives no vref
 let ok = 0
@@ -49,6 +47,8 @@ if vref_end ge 1.15 and vref_end le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2
 end
 if ok > 0
   echo "vref = $&vref_end"
+  echo "tail_margin_v = $&tail_margin"
+  echo "pair1_drain_margin_v = $&drain_margin"
 else
   echo "gate: vref, bias current or start-up leg out of band, no figure"
 end

@@ -33,7 +33,6 @@ alter vdd dc = $&vother
 op
 let ibias_other = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
 let line = abs(ibias_other / op1.ibias_ua - 1) * 100 / 0.3
-echo "ibias_line_pct_per_v = $&line"
 
 let ok = 0
 if op1.vref_op ge 1.15 and op1.vref_op le 1.27 and op1.ibias_ua ge 1.2 and op1.ibias_ua le 3.2 and op1.istart_na le 20
@@ -41,6 +40,7 @@ if op1.vref_op ge 1.15 and op1.vref_op le 1.27 and op1.ibias_ua ge 1.2 and op1.i
 end
 if ok > 0
   echo "psrr_db = $&ac1.rejection"
+  echo "ibias_line_pct_per_v = $&line"
 else
   echo "gate: vref, bias current or start-up leg out of band, no figure"
 end

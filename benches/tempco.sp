@@ -32,7 +32,6 @@ echo "vref_max_v = $&vmax"
 * headroom of pair 2's tail over the sweep
 let margin = abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin_min = vecmin(margin)
-echo "tail_margin_min_v = $&margin_min"
 
 * every point must be present, in band and on a started bias
 let ok = 0
@@ -41,6 +40,7 @@ if points ge 26 and vmin ge 1.15 and vmax le 1.27 and vecmin(ibias_ua) ge 1.2 an
 end
 if ok > 0
   echo "tc_ppm = $&tc"
+  echo "tail_margin_min_v = $&margin_min"
 else
   echo "gate: missing point, vref, bias current or start-up leg out of band, no figure"
 end

@@ -134,6 +134,14 @@ a failed check, and ngspice takes an if on a missing vector as false, so a
 missing read-out let the figure through. The bench tests caught it. Every gate
 now starts at ok = 0 and one condition over all checks opens it.
 
+**Figures printed beside the gate.** The loop decks printed pm_deg behind a
+gate on the operating point only, so a loop that never reached 0 dB left an
+empty pm_deg line; the noise deck did the same when its resistor term failed;
+and the tail margin, pair 1's drain margin and the bias line sensitivity, which
+the project's own rows read, were printed outside the gate, where a dead
+circuit could pass them. Every figure that a row reads now stands behind its
+deck's gate, which also requires the unity crossing and both noise terms.
+
 **Loop gain read at 10 Hz.** The loop decks' dc_gain_db was the first point of
 a sweep from 10 Hz, 20 dB under the real value. The sweeps start at 0.01 Hz.
 

@@ -297,7 +297,7 @@ def test_tempco_gate(case):
     run = simulate("tempco", "tempco", **(TEMPCO | TEMPCO_GATES[case]))
     run.check()
     assert "vref_min_v" in run and run.gated
-    assert "tc_ppm" not in run
+    assert "tc_ppm" not in run and "tail_margin_min_v" not in run
 
 
 @pytest.mark.parametrize("drift", [2e-3, -2e-3], ids=["worst_cold", "worst_hot"])
@@ -399,8 +399,8 @@ def test_psrr_line(case):
 def test_psrr_gate():
     run = simulate("psrr", "psrr", **(PSRR | {"start_current": 30e-9}))
     run.check()
-    assert "ibias_line_pct_per_v" in run and run.gated
-    assert "psrr_db" not in run
+    assert run.gated
+    assert "psrr_db" not in run and "ibias_line_pct_per_v" not in run
 
 
 # supply
@@ -582,8 +582,8 @@ def test_dc_margins(order):
 def test_dc_gate():
     run = simulate("dc", "dc", vref_nominal=1.30)
     run.check()
-    assert "tail_margin_v" in run and run.gated
-    assert "vref" not in run
+    assert run.gated
+    assert "vref" not in run and "tail_margin_v" not in run and "pair1_drain_margin_v" not in run
 
 
 # restart from vbg at vbe1
