@@ -73,8 +73,9 @@ below:
     make          # the typical benches: VREF, tempco, PSRR, wake-up, supply current
     make test     # the bench tests, then the whole sign-off run
 
-`.ci/run` installs what the project uses and calls `make test`. The whole
-sign-off run took 1 min 20 s on 8 cores. `make blocks` runs the block benches
+`.ci/run` installs what the project uses and calls `make test`. On a fresh
+clone with 8 cores it took 1 min 48 s, of which the sign-off run was 1 min 35 s.
+`make blocks` runs the block benches
 (pnp pair, realised gain, ratios) at every corner.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice and
