@@ -102,10 +102,10 @@ xfo2 err fold fo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=
 * matched 0.6 uA into both load nodes, always on. it raises the off-side
 * load current fourfold, so lb settles fast after power-down, and it cancels
 * at the summing pair as long as m times it stays below the folding current
-xaa1 aa1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58
-xaa2 la vbp aa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58
-xab1 ab1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58
-xab2 lb vbp ab1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58
+xaa1 aa1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ two in series, w/l 0.9 of the 3 that carries 2 uA: 0.6 uA
+xaa2 la vbp aa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 928 um2 a side keeps the pair within 0.4 %
+xab1 ab1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ two in series, w/l 0.9 of the 3 that carries 2 uA: 0.6 uA
+xab2 lb vbp ab1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 928 um2 a side keeps the pair within 0.4 %
 
 * wire estimate
 cw1 e1 vss 20f
