@@ -5,7 +5,7 @@ VENV := build/venv
 TYPICAL := dc tempco psrr wakeup supply
 BLOCKS := pnp pairs ratios
 
-.PHONY: all typical blocks corners test pytest signoff clean
+.PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch clean
 
 all: typical
 
@@ -18,6 +18,31 @@ blocks:
 	@for corner in tt slow fast hot cold; do \
 	  for bench in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; \
 	done
+
+# runs recorded outside CI, each printed and kept in build/records
+RECORDS := records/records.toml
+CROSSINGS := ss_hot ff_cold ff_rhigh_cold ff_rhigh_hot ss_rlow_cold ss_rlow_hot sf_hot sf_cold_high fs_cold fs_hot
+CROSSING_BENCHES := dc tempco psrr core_loop buffer_loop wakeup
+
+records: crossings offset hold mismatch
+
+crossings:
+	@mkdir -p build/records
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do $(SIGNOFF) sim $(RECORDS) $$bench --corner $$corner --samples 0 | head -1; done; \
+	done | tee build/records/crossings.txt
+
+offset:
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) wakeup_offset --corner slow --samples 0 --at offset=1.5e-3,-1.5e-3 | tee build/records/offset.txt
+
+hold:
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) startup_hold --corner cold --samples 0 | tee build/records/hold.txt
+
+mismatch:
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 200 | tee build/records/mismatch.txt
 
 test: pytest signoff
 

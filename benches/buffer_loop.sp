@@ -3,9 +3,9 @@ sisgap buffer loop gain into 10 pF, broken between vref and the inverting input
 vdd vdd 0 {vdd}
 vpd pdin 0 0
 rpd pdin pd 1k
-xbias vdd 0 pd vbp vbn en enb sisgap_bias
-xcore vdd 0 vbp vbg err sisgap_core
-xgain vdd 0 vbp enb err vbg sisgap_gain
+xbias vdd 0 pd vbp vbn vbt vbc en enb sisgap_bias
+xcore vdd 0 vbp vbt vbc enb vbg err sisgap_core
+xgain vdd 0 vbt enb err vbg sisgap_gain
 xbuf vdd 0 vbp vbn enb vbg fb vref sisgap_buffer
 cload vref 0 10p
 vprobe vref fb dc 0 ac 0

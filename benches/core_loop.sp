@@ -3,9 +3,9 @@ sisgap core loop gain, broken at vbg by the double-injection method
 vdd vdd 0 {vdd}
 vpd pdin 0 0
 rpd pdin pd 1k
-xbias vdd 0 pd vbp vbn en enb sisgap_bias
-xcore vdd 0 vbp vbgin err sisgap_core
-xgain vdd 0 vbp enb err vbg sisgap_gain
+xbias vdd 0 pd vbp vbn vbt vbc en enb sisgap_bias
+xcore vdd 0 vbp vbt vbc enb vbgin err sisgap_core
+xgain vdd 0 vbt enb err vbg sisgap_gain
 xbuf vdd 0 vbp vbn enb vbg vref vref sisgap_buffer
 cload vref 0 10p
 vprobe vbg vbgin dc 0 ac 0

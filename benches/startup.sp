@@ -9,11 +9,14 @@ xdut vdd 0 pd vref sisgap
 cload vref 0 10p
 vramp rampend 0 {ramp}
 rramp rampend 0 1meg
+vlow lowend 0 {ramp * 3.0 / vdd}
+rlow lowend 0 1meg
 
 .control
-save v(vref) v(rampend) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vref) v(rampend) v(lowend) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let tramp = v(rampend)
+let tlow = v(lowend)
 let tstop = tramp + 60e-6
 let tstep = tstop / 20000
 tran $&tstep $&tstop uic
@@ -35,12 +38,18 @@ if tsettle < 0
   let tsettle = 0
 end
 
+* the whole run counts: the peak from the time vdd passes 3.0 V
+meas tran peak max v(vref) from=$&op1.tlow to=$&op1.tstop
+let overshoot = (peak / vfinal - 1) * 100
+echo "vref_peak_v = $&peak"
+
 let ok = 0
 if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and istart_na le 20
   let ok = 1
 end
 if ok > 0
   echo "t_settle_us = $&tsettle"
+  echo "overshoot_pct = $&overshoot"
 else
   echo "gate: vref, bias current or start-up leg out of band, no figure"
 end

@@ -7,10 +7,11 @@ rpd pdin pd 1k
 xdut vdd 0 pd vref sisgap
 cload vref 0 10p
 .nodeset v(vref)=1.2 v(xdut.vbg)=1.2 v(xdut.vbp)={vdd-1.2} v(xdut.err)=1.0 v(xdut.xcore.fold)=1.0
-.nodeset v(xdut.vbn)=1.05 v(xdut.xbias.core_n)=0.79 v(xdut.xbias.core_p)={vdd-1.2} v(xdut.xbias.cas_n)=1.8 v(xdut.xbias.tail)=0.075
 
 .control
-save v(vref) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+* at the default reltol the core loop lands up to 1 mV apart between neighbouring points
+option reltol=1e-5
+save v(vref) v(xdut.vbg) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 dc temp -40 85 5
 
@@ -29,20 +30,27 @@ echo "ibias_25c_ua = $&ibias_25c"
 echo "vref_min_v = $&vmin"
 echo "vref_max_v = $&vmax"
 
+* a jump between operating states shows as a second difference far above the bow's
+let curve = v(vref)
+let step = vecmax(abs(curve[2,25] - 2 * curve[1,24] + curve[0,23])) * 1e3
+let gap = vecmax(abs(v(vref) - v(xdut.vbg))) * 1e3
+echo "step_mv = $&step"
+echo "vbg_gap_mv = $&gap"
+
 * headroom of pair 2's tail over the sweep
 let margin = abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin_min = vecmin(margin)
 
-* every point must be present, in band and on a started bias
+* every point must be present, in band, on a started bias, smooth and followed by the buffer
 let ok = 0
-if points ge 26 and vmin ge 1.15 and vmax le 1.27 and vecmin(ibias_ua) ge 1.2 and vecmax(ibias_ua) le 3.2 and vecmax(istart_na) le 20
+if points ge 26 and vmin ge 1.15 and vmax le 1.27 and vecmin(ibias_ua) ge 1.2 and vecmax(ibias_ua) le 3.2 and vecmax(istart_na) le 20 and step le 0.5 and gap le 5
   let ok = 1
 end
 if ok > 0
   echo "tc_ppm = $&tc"
   echo "tail_margin_min_v = $&margin_min"
 else
-  echo "gate: missing point, vref, bias current or start-up leg out of band, no figure"
+  echo "gate: missing point, vref, bias current, start-up leg, step or buffer gap out of band, no figure"
 end
 .endc
 .end

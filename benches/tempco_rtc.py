@@ -42,7 +42,8 @@ def main() -> int:
         print(f"error: expected one resistor parameter file in the header, found {replaced}", file=sys.stderr)
         return 1
 
-    deck = (root / "benches" / "tempco_rtc.sp").read_text().splitlines()
+    name = sys.argv[1] if len(sys.argv) > 1 else "benches/tempco_rtc.sp"
+    deck = (root / name).read_text().splitlines()
     body = [deck[0]] + lines + [f".include {netlist}", f".include {root / 'cells' / 'sisgap.spice'}"] + deck[1:]
     (run / "run.sp").write_text("\n".join(body) + "\n")
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")

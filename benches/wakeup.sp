@@ -8,7 +8,7 @@ xdut vdd 0 pd vref sisgap
 cload vref 0 10p
 
 .control
-save v(vref) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vref) v(xdut.vbg) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 10n 65u
 linearize
 
@@ -28,12 +28,20 @@ let twake = (time[lastout + 1] - 5.005e-6) * 1e6
 let drift = abs(v(vref)[last] - v(vref)[last - 500]) / vfinal * 100
 let vedge = v(vref)[500]
 
+* peak over the whole wake-up
+let peak = vecmax(v(vref))
+let vbg_peak = vecmax(v(xdut.vbg))
+echo "vbg_peak_v = $&vbg_peak"
+let overshoot = (peak / vfinal - 1) * 100
+echo "vref_peak_v = $&peak"
+
 let ok = 0
 if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and istart_na le 20 and drift le 0.05 and vedge le 0.01
   let ok = 1
 end
 if ok > 0
   echo "t_wake_us = $&twake"
+  echo "overshoot_pct = $&overshoot"
 else
   echo "gate: vref not off at the edge or unsettled, bias current or start-up leg out of band, no figure"
 end

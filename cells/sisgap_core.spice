@@ -1,6 +1,7 @@
-.subckt sisgap_core vdd vss vbp vbg err
+.subckt sisgap_core vdd vss vbp vbt vbc enb vbg err
 
-* pnp pair, 1 : 8 units, eight separate instances so that each draws its own mismatch
+* pnp pair, 1 : 8 units
+* eight separate instances, so that each draws its own mismatch
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -41,22 +42,47 @@ xs21 s21 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18
 xs22 s22 vbp s21 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xs23 e2 vbp s22 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* tails, k = 2 from repeated 2 uA units at 0.2 V overdrive, 768 um2 each
-xt1 s1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xt2a s2 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xt2b s2 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* tails, k = 2 from repeated 2 uA units on their own gate line
+* vbt runs the units near 0.1 V overdrive, which pair 2's tail needs at cold (3.0 V, sf, -40 C)
+xt1 t1u vbt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 2560 um2, k sigma about 0.45 %
+xt2a t2u vbt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xt1
+xt2b t2u vbt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xt1
+
+* pair 1's tail drain held at pair 2's source
+* so that both tails starve together on a slow supply ramp and k stays equal to m
+* the gate is on e1 like pair 2's on side, with the same current density
+xt1ca s1 e1 t1c1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA against about 3 uA in W=8 on pair 2's on side
+xt1cb t1c1 e1 t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stack with xt1ca
+
+* tail reference
+* three tail units whose drain sits where the tails' drains sit, diode connected
+* below a copy of the series device, so the tails follow the bias current
+* whatever vdd does to their drain-source voltage (long 5 V pmos lose 2.5 to 5 %/V)
+xtra ru vbt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ tail unit
+xtrb ru vbt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ tail unit
+xtrc ru vbt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ tail unit; 6 uA slews vbt fast enough for wake-up
+xtrsa vbt e1 trs1 r sky130_fd_pr__pfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three times xt1ca
+xtrsb trs1 e1 r r sky130_fd_pr__pfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ stack with xtrsa
+
+* cascodes for the high supply
+* their gate sits two pmos diodes below vdd, so they are in triode at 3.0 V and
+* take over the drain matching above about 3.3 V, where the reference's series
+* device leaves saturation
+xk1 t1 vbc t1u vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, a few mV in triode
+xk2 s2 vbc t2u vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice xk1 for 4 uA
+xkr r vbc ru vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ three times xk1 for 6 uA
 
 * pair 1, wells on the common source
-* w/l 2.75 sets the realised G for zero tc at typical; 704 um2 for offset
-xm1a la e2 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=44 l=16 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xm1b lb e1 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=44 l=16 ad=12.76 as=12.76 pd=88.58 ps=88.58
+* wider than the square law asks, to lower V1 and with it pair 2's overdrive; 1120 um2 a device
+xm1a la e2 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=58.0 l=16 ad=16.82 as=16.82 pd=116.58 ps=116.58
+xm1b lb e1 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=58.0 l=16 ad=16.82 as=16.82 pd=116.58 ps=116.58
 
 * pair 2, wells on the common source
-* w/l 0.23 puts V2 near 0.7 V; longer than one bin, so two in series
-xm2a1 m2a vbg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=7 l=15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2a2 fold vbg m2a s2 sky130_fd_pr__pfet_g5v0d10v5 w=7 l=15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2b1 m2b e1 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=7 l=15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2b2 err e1 m2b s2 sky130_fd_pr__pfet_g5v0d10v5 w=7 l=15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* w/l 0.27 sets the realised G with pair 1; longer than one bin, so two in series
+xm2a1 m2a vbg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a2 fold vbg m2a s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b1 m2b e1 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b2 err e1 m2b s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pair 1 loads
 * unit: three W=22 L=20 in series, 0.25 V overdrive at 1 uA, 1320 um2 for a 0.25 % ratio sigma
@@ -98,14 +124,32 @@ xfd2 fold fold fd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd
 xfo1 fo1 fold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xfo2 err fold fo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* wake-up assist
-* matched 0.6 uA into both load nodes, always on. it raises the off-side
-* load current fourfold, so lb settles fast after power-down, and it cancels
-* at the summing pair as long as m times it stays below the folding current
+* load-node assist
+* matched 0.6 uA into both load nodes, always on. it cancels at the summing
+* pair as long as m times it stays below the folding current
 xaa1 aa1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ two in series, w/l 0.9 of the 3 that carries 2 uA: 0.6 uA
 xaa2 la vbp aa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 928 um2 a side keeps the pair within 0.4 %
 xab1 ab1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ two in series, w/l 0.9 of the 3 that carries 2 uA: 0.6 uA
 xab2 lb vbp ab1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=29 l=16 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 928 um2 a side keeps the pair within 0.4 %
+
+* load-node equaliser for wake-up
+* the load nodes are shorted until la passes the level that one load unit
+* reaches at about 1.0 uA. that lies between the assist alone (0.6 uA) and
+* the shorted level with the tails on (1.6 uA), so the core leaves the short
+* only when pair 1's current has arrived, and lb then falls to its final value
+* instead of trailing la. the short cannot hold: at the shorted level the
+* detector releases it
+xdld det vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 50 nA from vbp
+xdet1 det1 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit scaled by 1/11
+xdet2 det2 la det1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack with xdet1
+xdet3 det la det2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack with xdet1
+xeq la det lb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm when on
+
+* power-down discharge of the load nodes
+* a PD pulse shorter than their decay would otherwise leave them charged, and
+* the detector would let the core restart without the short
+xpla la enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplb lb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimate
 cw1 e1 vss 20f
@@ -116,4 +160,6 @@ cw5 fold vss 20f
 cw6 err vss 20f
 cw7 s1 vss 10f
 cw8 s2 vss 10f
+cw9 t1 vss 10f
+cw10 r vss 10f
 .ends sisgap_core

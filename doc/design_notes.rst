@@ -3,7 +3,9 @@ Design notes
 
 Each entry is a failure met while building sisgap, with its cause and the fix.
 Figures come from the schematic in ngspice at the typical corner unless a
-corner is named.
+corner is named. The first sections record the first cut; the later ones, from
+"Bias law for silicon" on, record the revision that closed the corners, and
+entries of the first cut that it superseded say so.
 
 Realised gain and the bias law
 ------------------------------
@@ -36,13 +38,14 @@ the bias current, so such a point gives no figure.
 missed at the other four corners (83.5 to 91.9 ppm/C). Cause: the pnp's
 curvature, and a realised G that still rises 5.6 % over temperature and
 flattens when hot. A steeper law (T^0.50 to T^0.56) cut the bow to 40 to
-53 ppm/C but put VREF at 1.16 to 1.17 V. Open; listed in signoff/pending.
+53 ppm/C but put VREF at 1.16 to 1.17 V. Closed by the new bias, see "Bias law
+for silicon".
 
 **Bias resistor's real coefficient.** With the kit's tc1 and tc2 restored, the
 TC is 250 to 264 ppm/C at every corner. VREF moves 1.65 mV for each 1 % of bias
 current (measured with a 20 mV threshold step of the triode), mostly through
 the realised G, and the real res_xhigh_po raises the current's swing over
-temperature by about 25 %. Open; listed.
+temperature by about 25 %. Closed by the new bias, see "Bias law for silicon".
 
 Core loop and wake-up
 ---------------------
@@ -60,7 +63,8 @@ over the corners.
 **Overshoot on wake-up.** VREF peaks at 1.82 V about 5 us after the PD edge at
 tt before settling at 10 us. Cause: the off-side load node still lags, so pair
 1's m mirror sinks too little on the folding side and vbg runs up to 1.67 V,
-and the buffer's own slewing overshoot adds to it. No row limits it; open.
+and the buffer's own slewing overshoot adds to it. Closed, see "Wake-up
+without overshoot".
 
 **Folding pole at the crossover.** The folding mirror first used 1320 um2
 devices at 1 uA. Its pole sat near the 300 kHz crossover and the core loop's
@@ -70,11 +74,13 @@ margin was 44.7 deg. Fix: 330 um2 devices; 50.5 deg at tt and 46.2 deg at hot.
 2.5 %/V with its drain-source voltage, which moves pair 1's inversion
 coefficient and so G: 3.2 mV/V (50 dB) at tt with an ideal bias. Cascoding pair
 2's tail does not fit the 3.0 V headroom. At cold the tail is 0.03 V from
-saturation and PSRR falls to 21 dB. Open; listed.
+saturation and PSRR falls to 21 dB. Closed, see "Headroom and supply
+rejection".
 
 **Headroom at cold.** Widening pair 2 (W 7 to 9) buys about 0.08 V of tail
 margin at cold, but pair 1 must then be so wide that it is in weak inversion and
-its realised gain saturates: W1 = 64 um gave only VREF = 1.159 V. Open; listed.
+its realised gain saturates: W1 = 64 um gave only VREF = 1.159 V. Closed, see
+"Headroom and supply rejection".
 
 Bias
 ----
@@ -163,3 +169,187 @@ catches any point that still lands wrong.
 **Line step outside the supply range.** The bias line sensitivity was first taken
 0.3 V above the corner's supply, 3.9 V at the fast corner, which read 1.4 %/V.
 The step now goes toward the middle of 3.0 to 3.6 V.
+
+Bias law for silicon
+--------------------
+
+**What the core asks of the bias.** With the bias replaced by an ideal current
+I0·(T/300 K)^alpha, the revised core has a valley of low tempco: 35 to 53 ppm/C
+at the best single law (2.0 uA, alpha 0.50), rising about 10 ppm/C for each
+2.5 % of I0 or 0.04 of alpha off it. The five corners want slightly different
+points on the valley (fast and hot a higher current or exponent than slow), so
+one law must hold I0 within a few per cent and alpha within a few hundredths
+over process, and in both resistor modes.
+
+**Tracking candidate rejected.** A reference built from a PMOS of the pairs'
+own bin, whose current is a multiple of that device's specific current, was
+tried so that pair 1's inversion coefficient would stay fixed. A gm/Id
+extraction of that bin shows its specific current scaling as T^1.39 near an
+inversion coefficient of 2 and as T^0.59 in strong inversion, so pair 1 (IC 3
+to 4) and pair 2 (strong inversion) need different laws and no single current
+holds G: the realised G rose 10 % (alpha 0.7) to 19 % (alpha 1.4) over
+temperature, and retuning pair 1 put the zero-TC point at 1.14 V (alpha 0.7)
+or 1.09 V (alpha 1.3). A variant with the pair pulled into moderate inversion
+reached alpha 0.48 and 11.5 to 17.9 ppm/C where it converged, but it had no
+room for the res_xhigh_po, failed to converge at some points at slow and cold,
+took about 200 us to settle after PD and had a 4 % current sigma. It was set
+aside.
+
+**Triode-dominated beta multiplier chosen.** The loop resistance is four NMOS
+triode units, and the res_xhigh_po (w 0.35, l 100) bridges the lower two and
+carries about 5 % of the loop current, so the restored coefficient moves the
+exponent by only about 0.04 and the sheet spread the current by under 1 %. The
+triode gates sit on a six-unit diode stack of the triode's own device type in
+strong inversion (about 0.5 V overdrive) at a copy of the core current. That
+overdrive grows with temperature nearly as fast as the mobility falls, so the
+loop resistance rises about as T^0.55 and the current follows T^0.43 to T^0.46
+(restored: T^0.47 to T^0.51, from the bias bench at the five corners). The
+kit's 5 V corners move threshold, width and length only, and the stack and the
+triodes share them, so I0 stays within 2.05 to 2.10 uA over the five corners.
+Two earlier drives failed: the triodes gated from vbn gave alpha 0.86 to 1.14,
+because the drive then follows the current, and a 1 um wide drive moved I0 by
++-3.5 % with the width corner.
+
+**Resistor false state.** In series or in parallel, the kit's res_xhigh_po
+showed per-point operating points with hundreds of volts up to about 100 kV on
+its node, because its body resistance turns negative at large voltage. A PMOS
+from the resistor's upper end to vdd, off in normal operation, sinks far more
+than the milliampere that state needs, so the state cannot exist; the random
+failed tempco points went away with it.
+
+**Bias law retuned to the revised core.** The first cut of the new bias
+(alpha 0.39 dropped) gave 71 to 88 ppm/C dropped on the revised core, tilted
+toward the cold end. A wider drive unit (2.42 to 3.4 um) with the triode width
+retrimmed (3.985 to 4.95 um) raised alpha to about 0.44, and pair 1's width was
+then set for the lowest worst case of both modes: 44 um gave 56 to 69 ppm/C,
+67 um 44.7 to 56.8, and 58 um (with the larger mirror below) 35 to 53.
+
+**Bias current mismatch.** The first cut's bias current had a sigma of about
+6 % (core mirror W=3 L=4), and with VREF moving about 2 mV per 1 % of bias
+current it made 10.3 of the 11.8 mV VREF sigma. The new bias first gave 3 %;
+its core mirror (4.0 of 5.7 mV at VREF) was then built from three W=12.75 L=10.5
+in series, which brought the bias to 3.5 mV and VREF to 4.7 mV over 30
+samples, and also sped up the bias.
+
+**Numerical steps in the temperature sweeps.** At the default reltol the core
+loop settled up to 1 mV apart between neighbouring temperature points, so a
+sweep showed steps that a box measurement reads as tempco. With reltol 1e-5
+the largest second difference is below 0.3 mV, which is the bow alone. The
+temperature benches set it.
+
+Headroom and supply rejection
+-----------------------------
+
+**Tails on their own gate line.** At cold (sf, 3.0 V, -40 C) pair 2's source
+sits at VBG + |Vtp| + its off side's overdrive, 2.81 V, and tails at 0.2 V
+overdrive kept 0.03 V. The tails now run from vbt near 0.1 V overdrive
+(W=160 L=16 units), and pair 1 is wider with pair 2 slightly wider (less V1,
+so less V2): 0.14 V of margin at cold. The wider pair raised VREF's sensitivity
+to the bias current from 1.75 to about 2.1 mV/%.
+
+**Wide tails lost supply rejection.** A long pfet_g5v0d10v5 in moderate
+inversion loses 2.5 to 5 % of its current per volt of drain-source voltage
+whatever its length (a two-device stack of L=16 or L=20 gives the same), and
+the tails' common change reaches VREF through the 1.5 to 2 mV/% sensitivity:
+PSRR fell to 40 to 44 dB. Fix: vbt comes from a reference of three tail units
+whose drain sits where the tails' drains sit (behind a copy of pair 1's series
+device) and which is diode connected below it, so the tails follow the bias
+current whatever vdd does to their drain voltage. At 3.6 V the reference's
+series device leaves saturation, so the tails and the reference carry cascodes
+whose gate (vbc) sits two PMOS diodes below vdd: in triode at 3.0 V, saturated
+at 3.6 V. PSRR is 49 to 63 dB over the corners.
+
+**Drain matching through vbg cut the phase margin.** With the series devices
+(the reference's and pair 1's tail) gated from vbg, the core loop had a second
+path through the tails and vbt's 25 pF: 3 deg of margin at fast, 24 at hot.
+They are gated from e1 instead, sized like pair 2's on side at its current
+density.
+
+**Cold supply rejection follows the drain match.** Near the edge of saturation
+the tails' conductance changes steeply, so PSRR at cold depended on pair 1's
+tail drain matching pair 2's source within about 20 mV: a series device of W=4
+gave 11 dB, 4.5 gave 31, 5 gave 44 and 7.5 gave 34. Wider pair 1 and vbt gave
+the margin that made this robust (61 dB at cold).
+
+**Pair 1's tail starved later than pair 2's on a slow ramp.** Pair 1's tail
+drain now sits at pair 2's source voltage (series device gated by e1), so both
+tails starve together and k stays equal to m on a supply ramp.
+
+Wake-up without overshoot
+-------------------------
+
+**The off-side load node trailed.** After the tails came on, lb (the off side
+of pair 1) charged from pair 1's off-side current alone and trailed la, so the
+summing node saw too large a difference and vbg overshot 10 to 30 %. Fix: la
+and lb are shorted by an NMOS switch until la passes the level one load unit
+reaches at about 1.0 uA, which lies between the assist alone (0.6 uA) and the
+shorted level with the tails on (1.6 uA); lb then falls to its final value
+instead of trailing. The detector load was sized from forced-equal operating
+points at each corner (released at the shorted level and held at the assist
+level at all five); a first sizing at 1.2 uA did not release at tt, slow and
+cold, which would have held the core at VBG = VBE1.
+
+**Holding vbg low during the short was worse.** Clamping vbg to 0 V together
+with the short drove err to its rail, and the release then overshot 50 to
+110 %. Only the load nodes are shorted.
+
+**Short PD pulses restarted without the short.** After a PD pulse of 100 ns to
+5 us the load nodes were still charged, the detector released at once, and
+VREF peaked 7 to 26 % high. Fix: la and lb are discharged in power-down.
+
+**vbg spiked while the tails were off.** The gain stage's PMOS load on vbp
+pulled vbg up before any tail current existed, and the folding sources lifted
+err, which the Miller capacitor coupled into vbg. The load now runs from vbt,
+so the gain stage comes up with the tails.
+
+**Loop too fast for a clean final approach.** Two Miller units gave 46 to 58
+deg of phase margin and up to 5 % overshoot of vbg at fast; three give 50 to 61
+deg and no visible overshoot, with the slowest unity-gain frequency still
+177 kHz (cold).
+
+**vbt slewed too slowly.** vbt carries about 11 pF of effective gate, and 2 uA
+took 6 to 13 us to pull it down. The reference is three tail units on a 6 uA
+sink.
+
+**Slow start on a 1 us supply ramp.** The bias's start-up leg released early
+at -40 C and the core current crept up, so VREF settled 21 us after the ramp at
+slow and cold. A stronger kick on vbp did little (vbp went 0.6 to 0.8 V past
+final for 1.3 us gained). A start device of L=12 instead of 20 brings the 1 us
+ramp to 18.0 us at worst, at the cost of vbp going 57 to 137 mV past final
+(1.7 to 2.5 times the final bias current) for about a microsecond, which VREF
+does not see; L=10 gave 16.9 us and up to 161 mV, L=14 18.9 us and up to
+118 mV.
+
+**Buffer overshoot.** The old buffer's output sources on vbp charged the 10 pF
+before the first stage took control, and its PMOS input pair left its range
+above about 1.5 V at cold, so VREF rose above vbg (1.47 V at tt, 1.66 V at
+fast). The buffer now has a PMOS drive started only by the first stage, NMOS
+sinks on vbn, an NMOS input pair beside the PMOS one for the upper range, and a
+sense node that holds the drive off until vbn is up.
+
+**Buffer's supply cancellation remembered a fast ramp.** The capacitor from vdd
+into the fold cascode's source, which cancels the Miller capacitors' supply
+current, charged that node to vdd on a 1 us ramp; it took 10 us to discharge,
+and VREF then slewed late and overshot 7 to 11 %. The node is now clamped while
+the bias is down.
+
+**Buffer variants.** Cascode compensation (93 to 97 dB of buffer PSRR) ran
+away to 3.3 V on wake-up; an NMOS nulling resistor with its gate at vdd turned
+off at a 1.6 V input on 3.0 V and oscillated; a full cascode under the
+cancellation capacitor put a 1.2 MHz pole in the path; the drive at a quarter
+of the load's current density gave 0.4 to 0.6 mV of systematic offset, removed
+by cascoding the load.
+
+Runs outside CI
+---------------
+
+**Mismatch, 200 samples** (`make mismatch`, seeds 1 to 200, schematic, tt):
+sigma 5.37 mV, mean 1.1844 V, worst sample 1.1685 V (sample 45, 15.9 mV or
+3.0 sigma below the mean), highest 1.1996 V. The 30-sample figure of the same
+cells was 4.7 mV.
+
+**Mismatch by group** (30 fixed seeds each, every other device without
+mismatch, schematic, tt), VREF sigma in mV: bias 3.2 (of it the core mirror
+1.7, 4.0 before the resize), pair 1 2.5, tail ratio 1.7, loads 1.5, buffer 1.3,
+folding sources 1.2, pair 2 1.1, assist 1.1, folding mirror 1.0, m mirror 0.9,
+pnp sources 0.7, pnp 0.4, bias resistor 0.1, gain stage 0.0.

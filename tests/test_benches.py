@@ -72,13 +72,17 @@ LOOP = {
     "output_r": 1e4,
     "output_c": 1e-12,
 }
-TEMPCO = {"vref_slope": 0, "vref_curve": 0}
-WAKEUP = {"wake_tau": 1e-6, "wake_step": -1, "wake_floor": 0}
-STARTUP = {"start_tau": 2e-6, "ramp": 10e-6}
+SMOOTH = {"jump": 0, "jump_temp": 0, "second_jump": 0, "second_jump_temp": 0,
+          "gap": 0, "gap_temp": 0, "second_gap": 0, "second_gap_temp": 0}
+TEMPCO = {"vref_slope": 0, "vref_curve": 0} | SMOOTH
+WAKEUP = {"wake_tau": 1e-6, "wake_step": -1, "wake_floor": 0, "vbg_fraction": 0.98,
+          "disturb": 0, "disturb_from": 0, "disturb_to": 0, "creep": 0, "creep_from": 0}
+STARTUP = {"start_tau": 2e-6, "ramp": 10e-6, "start_step": -1, "glitch_level": 0, "glitch_from": 0, "glitch_to": 0}
 PSRR = {"ripple_gain": 0.01, "ripple_pole": 1e3, "bias_line_up": 1e-2, "bias_line_down": 4e-3}
-SUPPLY = {"supply_on": 25e-6, "supply_off": 50e-9, "vref_off": 0}
+SUPPLY = {"supply_on": 25e-6, "supply_off": 50e-9, "supply_vih": 80e-9, "vref_off": 0, "vref_vih": 4e-3, "pd_threshold": 0.5}
 STEADY = {"source_resistor": 10e3}
 RESTART = {"restart_tau": 20e-6}
+PDPULSE = WAKEUP | {"wake_step": 0.1, "pulse": 1e-6}
 NOISE = {
     "tail_voltage": 0.1,
     "bias_resistor": 20e3,
@@ -116,7 +120,7 @@ RESISTOR_PARAMETERS = [
 CORNER = [".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1"]
 CORNER_SHEET = 2300.0
 
-RTC = {"vref_slope": 1e-4, "sheet_weight": 0.1, "sheet_nominal": CORNER_SHEET, "bias_tc": 2e-3}
+RTC = {"vref_slope": 1e-4, "sheet_weight": 0.1, "sheet_nominal": CORNER_SHEET, "bias_tc": 2e-3} | SMOOTH
 
 
 class Run:
@@ -261,20 +265,108 @@ def test_harness_needs_ngspice(monkeypatch):
 
 # tempco
 
-def tempco_vref(slope, curve, nominal=1.22):
-    return [nominal + slope * (temp - 27) + curve * (temp - 27) ** 2 for temp in TEMPERATURES]
+# a jump lifts every point above its temperature, a gap shows at its own point only
+def jumps(values, celsius):
+    return sum(values[name] for name in ("jump", "second_jump") if celsius > values[f"{name}_temp"])
+
+
+def gaps(values, celsius):
+    return sum(values[name] for name in ("gap", "second_gap") if abs(celsius - values[f"{name}_temp"]) < 2.5)
+
+
+def step_mv(vref):
+    return max(abs(vref[index - 1] - 2 * vref[index] + vref[index + 1]) for index in range(1, len(vref) - 1)) * 1e3
+
+
+def gap_mv(values):
+    return max(abs(gaps(values, celsius)) for celsius in TEMPERATURES) * 1e3
+
+
+def tempco_vref(values):
+    vref = []
+    for celsius in TEMPERATURES:
+        offset = celsius - 27
+        vref.append(values["vref_nominal"] + values["vref_slope"] * offset + values["vref_curve"] * offset ** 2
+                    + jumps(values, celsius))
+    return vref
 
 
 @pytest.mark.parametrize("slope, curve", [(60e-6, 0), (-40e-6, 0), (0, -3e-6)], ids=["rising", "falling", "parabola"])
 def test_tempco_box(slope, curve):
-    bias_tc = 2e-3
-    run = simulate("tempco", "tempco", vref_slope=slope, vref_curve=curve, bias_tc=bias_tc)
+    params = TEMPCO | {"vref_slope": slope, "vref_curve": curve, "bias_tc": 2e-3}
+    vref = tempco_vref(BASE | params)
+    run = simulate("tempco", "tempco", **params)
     assert run["points"] == 26
-    assert run["tc_ppm"] == pytest.approx(box_ppm(tempco_vref(slope, curve)), rel=2e-3)
+    assert run["tc_ppm"] == pytest.approx(box_ppm(vref), rel=2e-3)
+    assert run["step_mv"] == pytest.approx(step_mv(vref), abs=1e-4)
+    assert run["vbg_gap_mv"] == pytest.approx(0, abs=1e-4)
 
     # index 13 is 25 C, and the bias slope tells it from its neighbours
-    assert run["vref_25c_v"] == pytest.approx(tempco_vref(slope, curve)[13], abs=1e-5)
-    assert run["ibias_25c_ua"] == pytest.approx(BASE["bias_current"] * (1 + bias_tc * (25 - 27)) * 1e6, rel=1e-4)
+    assert run["vref_25c_v"] == pytest.approx(vref[13], abs=1e-5)
+    assert run["ibias_25c_ua"] == pytest.approx(BASE["bias_current"] * (1 + params["bias_tc"] * (25 - 27)) * 1e6, rel=1e-4)
+
+
+# two jumps or two gaps of unequal size, the larger first and then second
+TEMPCO_WORST = {
+    "step_larger_cold": {"jump": 0.3e-3, "jump_temp": -12.5, "second_jump": -0.2e-3, "second_jump_temp": 52.5},
+    "step_larger_hot": {"jump": 0.2e-3, "jump_temp": -12.5, "second_jump": -0.3e-3, "second_jump_temp": 52.5},
+    "gap_larger_cold": {"gap": -4e-3, "gap_temp": -40, "second_gap": 3e-3, "second_gap_temp": 85},
+    "gap_larger_hot": {"gap": 3e-3, "gap_temp": -40, "second_gap": -4e-3, "second_gap_temp": 85},
+}
+
+
+@pytest.mark.parametrize("case", TEMPCO_WORST)
+def test_tempco_smoothness(case):
+    params = TEMPCO | {"vref_curve": -3e-6} | TEMPCO_WORST[case]
+    values = BASE | params
+    vref = tempco_vref(values)
+    run = simulate("tempco", "tempco", **params)
+    assert run["step_mv"] == pytest.approx(step_mv(vref), abs=1e-4)
+    assert run["vbg_gap_mv"] == pytest.approx(gap_mv(values), abs=1e-4)
+    assert run["tc_ppm"] == pytest.approx(box_ppm(vref), rel=2e-3)
+
+
+# one jump or one gap at a time, at either end of the sweep or in its middle,
+# set to the limit and then scaled just under and just over it
+STEP_LIMIT_MV = 0.5
+GAP_LIMIT_MV = 5
+SMOOTH_LIMITS = {
+    "step_cold": {"jump": -0.5e-3, "jump_temp": -37.5},
+    "step_middle": {"jump": 0.5e-3, "jump_temp": 22.5},
+    "step_hot": {"jump": 0.5e-3, "jump_temp": 82.5},
+    "gap_cold": {"gap": 5e-3, "gap_temp": -40},
+    "gap_middle": {"gap": -5e-3, "gap_temp": 25},
+    "gap_hot": {"gap": 5e-3, "gap_temp": 85},
+}
+
+
+def smooth_limit(case, scale):
+    return {name: value * scale if name in ("jump", "gap") else value for name, value in SMOOTH_LIMITS[case].items()}
+
+
+# the fakes' own bow adds to the step, so whether a case passes comes from its expected figures
+def smooth_verdict(run, vref, values, scale, tolerance=1e-4):
+    step, gap = step_mv(vref), gap_mv(values)
+    passes = step <= STEP_LIMIT_MV and gap <= GAP_LIMIT_MV
+    assert passes == (scale < 1)
+    assert run["step_mv"] == pytest.approx(step, abs=tolerance)
+    assert run["vbg_gap_mv"] == pytest.approx(gap, abs=1e-4)
+    return passes
+
+
+@pytest.mark.parametrize("scale", [0.96, 1.04], ids=["under", "over"])
+@pytest.mark.parametrize("case", SMOOTH_LIMITS)
+def test_tempco_smoothness_limit(case, scale):
+    params = TEMPCO | {"vref_slope": 40e-6} | smooth_limit(case, scale)
+    values = BASE | params
+    vref = tempco_vref(values)
+    run = simulate("tempco", "tempco", **params)
+    if smooth_verdict(run, vref, values, scale):
+        assert run["tc_ppm"] == pytest.approx(box_ppm(vref), rel=2e-3)
+        assert "tail_margin_min_v" in run and not run.gated
+    else:
+        assert run.gated
+        assert "tc_ppm" not in run and "tail_margin_min_v" not in run
 
 
 # every case leaves all but one gated quantity in band, and that one only at one end of the sweep
@@ -313,7 +405,13 @@ def test_tempco_tail_margin(drift):
 # wakeup
 # the fake answers PD low only, so a deck timing the wrong edge sees no settling
 
-@pytest.mark.parametrize("step", [-1, 0.1], ids=["rising", "overshoot"])
+# the enable switches 5 ns before a point of the deck's 10 ns grid, so the
+# peak is sampled that far into the decay
+def sampled_overshoot_pct(fraction, tau):
+    return max(fraction, 0) * math.exp(-5e-9 / tau) * 100
+
+
+@pytest.mark.parametrize("step", [-1, 0.1, 0.04], ids=["rising", "overshoot", "small_overshoot"])
 def test_wakeup_time(step):
     tau = 1e-6
     run = simulate("wakeup", "wakeup", **(WAKEUP | {"wake_tau": tau, "wake_step": step}))
@@ -321,12 +419,18 @@ def test_wakeup_time(step):
     # the deck rounds up to its 10 ns grid
     assert run["t_wake_us"] == pytest.approx(tau * math.log(abs(step) / 0.005) * 1e6, abs=0.02)
 
+    overshoot = sampled_overshoot_pct(step, tau)
+    assert run["overshoot_pct"] == pytest.approx(overshoot, rel=2e-3, abs=1e-3)
+    assert run["vref_peak_v"] == pytest.approx(BASE["vref_nominal"] * (1 + overshoot / 100), abs=2e-4)
+    assert run["vbg_peak_v"] == pytest.approx(WAKEUP["vbg_fraction"] * run["vref_peak_v"], abs=2e-4)
+
 
 def test_wakeup_unsettled():
     run = simulate("wakeup", "wakeup", **(WAKEUP | {"wake_tau": 20e-6}))
     run.check()
     assert 1.15 < run["vref_v"] < 1.27 and run.gated
-    assert "t_wake_us" not in run
+    assert "vref_peak_v" in run
+    assert "t_wake_us" not in run and "overshoot_pct" not in run
 
 
 # vref sampled just before the PD edge must be below 10 mV
@@ -337,36 +441,132 @@ def test_wakeup_edge(floor):
     if floor < 0.01:
         expected = WAKEUP["wake_tau"] * math.log(1 / 0.005) * 1e6
         assert run["t_wake_us"] == pytest.approx(expected, abs=0.02)
+        assert run["overshoot_pct"] == pytest.approx(0, abs=1e-3)
     else:
         assert 1.15 < run["vref_v"] < 1.27 and run.gated
-        assert "t_wake_us" not in run
+        assert "t_wake_us" not in run and "overshoot_pct" not in run
 
 
 def test_wakeup_already_on():
     run = simulate("wakeup", "steady", **STEADY)
     run.check()
     assert run["vref_v"] == pytest.approx(BASE["vref_nominal"], abs=1e-4) and run.gated
-    assert "t_wake_us" not in run
+    assert "t_wake_us" not in run and "overshoot_pct" not in run
+
+
+# pd pulse
+# the wake-up fake again: its lag falls by exp(-pulse / tau) while PD is high,
+# and coming back vref overshoots by the step fraction of that loss
+
+@pytest.mark.parametrize("step, pulse", [(0.1, 1e-6), (0.1, 0.2e-6), (0.04, 5e-6), (-1, 1e-6)],
+                         ids=["overshoot", "short", "long", "rising"])
+def test_pdpulse(step, pulse):
+    tau = WAKEUP["wake_tau"]
+    run = simulate("pdpulse", "wakeup", **(PDPULSE | {"wake_step": step, "pulse": pulse}))
+    overshoot = sampled_overshoot_pct(step * (1 - math.exp(-pulse / tau)), tau)
+    assert run["vref_before_v"] == pytest.approx(BASE["vref_nominal"], abs=1e-5)
+    assert run["vref_v"] == pytest.approx(BASE["vref_nominal"], abs=1e-5)
+    assert run["overshoot_pct"] == pytest.approx(overshoot, rel=2e-3, abs=1e-3)
+    assert run["vref_peak_v"] == pytest.approx(BASE["vref_nominal"] * (1 + overshoot / 100), abs=2e-4)
+    assert run["vbg_peak_v"] == pytest.approx(WAKEUP["vbg_fraction"] * run["vref_peak_v"], abs=2e-4)
+
+
+PDPULSE_GATES = {
+    "vref_high": {"vref_nominal": 1.30},
+    "bias_low": {"bias_current": 1e-6},
+    "bias_high": {"bias_current": 3.5e-6},
+    "start_high": {"start_current": 30e-9},
+}
+
+
+@pytest.mark.parametrize("case", PDPULSE_GATES)
+def test_pdpulse_gate(case):
+    run = simulate("pdpulse", "wakeup", **(PDPULSE | PDPULSE_GATES[case]))
+    run.check()
+    assert "vref_before_v" in run and "vref_peak_v" in run and run.gated
+    assert "overshoot_pct" not in run
+
+
+# vref moved off its final value before the pulse, or still creeping over the
+# last 5 us, each set to its limit and scaled just under and just over it
+PDPULSE_SETTLING = {
+    "before_high": {"disturb": 0.005 * BASE["vref_nominal"], "disturb_from": 20e-6, "disturb_to": 40e-6},
+    "before_low": {"disturb": -0.005 * BASE["vref_nominal"], "disturb_from": 20e-6, "disturb_to": 40e-6},
+    "after": {"creep": 0.0005 * BASE["vref_nominal"] / 5e-6, "creep_from": 60e-6},
+}
+
+
+@pytest.mark.parametrize("scale", [0.96, 1.04], ids=["under", "over"])
+@pytest.mark.parametrize("case", PDPULSE_SETTLING)
+def test_pdpulse_settling(case, scale):
+    params = PDPULSE | {"wake_step": -1} | PDPULSE_SETTLING[case]
+    for name in ("disturb", "creep"):
+        params[name] *= scale
+    nominal = BASE["vref_nominal"]
+    end = 80e-6 + params["pulse"]
+    before = nominal + params["disturb"]
+    final = nominal + params["creep"] * (end - params["creep_from"])
+    drift = params["creep"] * 5e-6 / final
+    passes = abs(before / final - 1) <= 0.005 and drift <= 0.0005
+    assert passes == (scale < 1)
+
+    run = simulate("pdpulse", "wakeup", **params)
+    assert run["vref_before_v"] == pytest.approx(before, abs=1e-5)
+    assert run["vref_v"] == pytest.approx(final, abs=1e-5)
+    if passes:
+        assert run["overshoot_pct"] == pytest.approx(0, abs=1e-3) and not run.gated
+    else:
+        assert run.gated and "overshoot_pct" not in run
 
 
 # startup
 
+# a first-order lag behind a linear ramp is off by this fraction at the ramp end
+def lag_error(ramp):
+    tau = STARTUP["start_tau"]
+    return tau / ramp * (1 - math.exp(-ramp / tau))
+
+
 @pytest.mark.parametrize("ramp", [10e-6, 1e-6, 1e-3])
 def test_startup_settling(ramp):
-    tau = STARTUP["start_tau"]
-
-    # a first-order lag behind a linear ramp is off by tau / ramp * (1 - exp(-ramp / tau)) at the ramp end
-    error = tau / ramp * (1 - math.exp(-ramp / tau))
-    expected = max(0, tau * math.log(error / 0.005))
+    expected = max(0, STARTUP["start_tau"] * math.log(lag_error(ramp) / 0.005))
     run = simulate("startup", "startup", **(STARTUP | {"ramp": ramp}))
     assert run["t_settle_us"] == pytest.approx(expected * 1e6, abs=0.02)
+    assert run["vref_peak_v"] == pytest.approx(BASE["vref_nominal"], abs=1e-5)
+    assert run["overshoot_pct"] == pytest.approx(0, abs=1e-3)
+
+
+# the fake peaks at the ramp end, above its final value by the step fraction of the lag's error
+@pytest.mark.parametrize("ramp", [10e-6, 1e-6, 1e-3])
+def test_startup_overshoot(ramp):
+    step = 0.25
+    overshoot = step * lag_error(ramp) * 100
+    run = simulate("startup", "startup", **(STARTUP | {"ramp": ramp, "start_step": step}))
+    assert run["overshoot_pct"] == pytest.approx(overshoot, rel=2e-3, abs=1e-3)
+    assert run["vref_peak_v"] == pytest.approx(BASE["vref_nominal"] * (1 + overshoot / 100), abs=1e-4)
+
+
+# vref jumps to 1.5 V while vdd is between two levels, and only a jump above 3.0 V counts
+STARTUP_GLITCHES = {"below_3v": (1.5, 2.95), "above_3v": (3.05, 3.25)}
+
+
+@pytest.mark.parametrize("ramp, supply", [(1e-6, 3.3), (1e-3, 3.3), (1e-6, 3.6)], ids=["fast", "slow", "high_supply"])
+@pytest.mark.parametrize("case", STARTUP_GLITCHES)
+def test_startup_peak_window(case, ramp, supply):
+    low, high = STARTUP_GLITCHES[case]
+    params = STARTUP | {"ramp": ramp, "vdd": supply, "glitch_level": 1.5, "glitch_from": low, "glitch_to": high}
+    peak = 1.5 if low > 3.0 else BASE["vref_nominal"]
+    run = simulate("startup", "startup", **params)
+    assert run["vref_peak_v"] == pytest.approx(peak, abs=1e-5)
+    assert run["overshoot_pct"] == pytest.approx((peak / BASE["vref_nominal"] - 1) * 100, abs=1e-3)
 
 
 def test_startup_gate():
-    run = simulate("startup", "startup", **(STARTUP | {"start_current": 30e-9}))
+    run = simulate("startup", "startup", **(STARTUP | {"start_current": 30e-9, "start_step": 0.25}))
     run.check()
     assert run["istart_na"] == pytest.approx(30, rel=0.01) and run.gated
-    assert "t_settle_us" not in run
+    assert "vref_peak_v" in run
+    assert "t_settle_us" not in run and "overshoot_pct" not in run
 
 
 # psrr
@@ -405,16 +605,21 @@ def test_psrr_gate():
 
 # supply
 
+# the fake draws and shows its own values with PD at vdd and at 0.7 vdd
 def test_supply():
     run = simulate("supply", "supply", **SUPPLY)
     assert run["idd_ua"] == pytest.approx(SUPPLY["supply_on"] * 1e6, rel=1e-3)
     assert run["ipd_na"] == pytest.approx(SUPPLY["supply_off"] * 1e9, rel=1e-3)
+    assert run["ipd_vih_na"] == pytest.approx(SUPPLY["supply_vih"] * 1e9, rel=1e-3)
+    assert run["vref_pd_v"] == pytest.approx(SUPPLY["vref_off"], abs=1e-6)
+    assert run["vref_pd_vih_v"] == pytest.approx(SUPPLY["vref_vih"], abs=1e-6)
 
 
 def test_supply_gate_enabled():
     run = simulate("supply", "supply", **(SUPPLY | {"vref_nominal": 1.30}))
     run.check()
     assert run["ipd_na"] == pytest.approx(SUPPLY["supply_off"] * 1e9, rel=1e-3) and run.gated
+    assert run["ipd_vih_na"] == pytest.approx(SUPPLY["supply_vih"] * 1e9, rel=1e-3)
     assert "idd_ua" not in run
 
 
@@ -422,7 +627,30 @@ def test_supply_gate_power_down():
     run = simulate("supply", "supply", **(SUPPLY | {"vref_off": 0.02}))
     run.check()
     assert run["idd_ua"] == pytest.approx(SUPPLY["supply_on"] * 1e6, rel=1e-3) and run.gated
+    assert run["ipd_vih_na"] == pytest.approx(SUPPLY["supply_vih"] * 1e9, rel=1e-3)
     assert "ipd_na" not in run
+
+
+# an input threshold above 0.7 vdd leaves the reference on at VIH
+def test_supply_gate_vih():
+    run = simulate("supply", "supply", **(SUPPLY | {"pd_threshold": 0.75}))
+    run.check()
+    assert run["vref_pd_vih_v"] == pytest.approx(BASE["vref_nominal"], abs=1e-5) and run.gated
+    assert run["ipd_na"] == pytest.approx(SUPPLY["supply_off"] * 1e9, rel=1e-3)
+    assert "ipd_vih_na" not in run
+
+
+# vref at VIH just under and just over 10 mV, either sign
+@pytest.mark.parametrize("level", [0.0096, -0.0096, 0.0104, -0.0104])
+def test_supply_vih_level(level):
+    run = simulate("supply", "supply", **(SUPPLY | {"vref_vih": level}))
+    run.check()
+    assert run["vref_pd_vih_v"] == pytest.approx(level, abs=1e-6)
+    assert run["ipd_na"] == pytest.approx(SUPPLY["supply_off"] * 1e9, rel=1e-3)
+    if abs(level) < 0.01:
+        assert run["ipd_vih_na"] == pytest.approx(SUPPLY["supply_vih"] * 1e9, rel=1e-3) and not run.gated
+    else:
+        assert run.gated and "ipd_vih_na" not in run
 
 
 # loops
@@ -495,7 +723,7 @@ def test_loop_below_unity(bench):
 
 # noise
 
-def noise_expected(values, celsius):
+def noise_expected(values, celsius, share):
     kelvin = celsius + KELVIN
 
     # 4kTR through the pole of the output resistor and the load, over the deck's band
@@ -504,16 +732,40 @@ def noise_expected(values, celsius):
     power = 4 * BOLTZMANN * kelvin * resistance * corner * (math.atan(1e5 / corner) - math.atan(10 / corner))
     simulated = math.sqrt(power) * 1e6
 
-    # bias resistor noise over the loop voltage, through vref's log sensitivity to the bias current
-    density = math.sqrt(4 * BOLTZMANN * kelvin * values["bias_resistor"]) / values["tail_voltage"]
+    # bias resistor noise, divided by the triode unit beside it, over the loop voltage,
+    # through vref's log sensitivity to the bias current
+    density = math.sqrt(4 * BOLTZMANN * kelvin * values["bias_resistor"]) * share / values["tail_voltage"]
     resistor = abs(values["vref_sensitivity"]) * density * math.sqrt(100e3 - 10) * 1e6
     return simulated, resistor
+
+
+def triode_share(celsius):
+    # the resistor's share of the leg current, from an operating point of the fake bias alone
+    names = {"loop": "@m.xdut.xbias.xmtri1.msky130_fd_pr__nfet_g5v0d10v5[id]",
+             "lower": "@m.xdut.xbias.xmtri3.msky130_fd_pr__nfet_g5v0d10v5[id]",
+             "tri2": "v(xdut.xbias.tri2)"}
+    point = probe_at("noise", celsius, names, **NOISE)
+    resistor = point["tri2"] / NOISE["bias_resistor"]
+    assert resistor == pytest.approx(abs(point["loop"]) - abs(point["lower"]), rel=1e-5)
+    return resistor / abs(point["loop"])
+
+
+def probe_at(top, celsius, names, **params):
+    body = [".include cells/sisgap.spice", "vdd vdd 0 {vdd}", "vpd pd 0 0", "xdut vdd 0 pd vref sisgap", f".temp {celsius}", ".control"]
+    body += ["save " + " ".join(names.values()), "op"]
+    for name, vector in names.items():
+        body += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
+    body.append(".endc")
+    options = {"bias": "bias_triode", "blocks": (), "temperature": None}
+    return run_text(compose(f"{top} fake at {celsius} C", body, BASE | params | options), top)
 
 
 @pytest.mark.parametrize("sensitivity, celsius", [(0.05, 27), (-0.05, 27), (0.05, 85)], ids=["rising", "falling", "hot"])
 def test_noise(sensitivity, celsius):
     values = NOISE | {"vref_sensitivity": sensitivity}
-    simulated, resistor = noise_expected(values, celsius)
+    share = triode_share(celsius)
+    assert 0.05 < share < 0.95
+    simulated, resistor = noise_expected(values, celsius, share)
     temperature = None if celsius == 27 else celsius
     run = simulate("noise", "noise", bias="bias_triode", temperature=temperature, **values)
     assert run["vn_sim_uvrms"] == pytest.approx(simulated, rel=0.01)
@@ -545,7 +797,7 @@ def test_noise_dead_reference():
 
 def test_noise_missing_triode():
     run = simulate("noise", "noise", **NOISE)
-    assert any("xmtri" in error for error in run.errors)
+    assert any("xmtri1" in error for error in run.errors)
     assert "vn_uvrms" not in run and run.gated
 
 
@@ -588,12 +840,30 @@ def test_dc_gate():
 
 # restart from vbg at vbe1
 
+# the switches let go in the middle of the hold's falling edge at 22 us, and vbg
+# relaxes from vbe1 until the deck samples vref at 80 us
 # a core that never leaves vbe1 still gets its figure, for the spec row to fail
 @pytest.mark.parametrize("tau", [20e-6, 1.0], ids=["recovers", "stuck"])
 def test_restart(tau):
-    expected = BASE["vref_nominal"] + (0.68 - BASE["vref_nominal"]) * math.exp(-80e-6 / tau)
-    run = simulate("restart", "restart", restart_tau=tau)
+    vbe1, nominal = BASE["pair_e1"], BASE["vref_nominal"]
+    expected = nominal + (vbe1 - nominal) * math.exp(-(80e-6 - 22.005e-6) / tau)
+    run = simulate("restart", "restart", **(RESTART | {"restart_tau": tau}))
+    assert run["held_gap_v"] == pytest.approx(0, abs=1e-5)
     assert run["vref"] == pytest.approx(expected, abs=2e-5)
+
+
+# vbg pinned a set offset from vbe1 for the whole run: up to 50 mV the hold counts,
+# and vref is the pinned level
+@pytest.mark.parametrize("offset", [0.049, -0.049, 0.051, -0.051])
+def test_restart_held_gap(offset):
+    vbe1 = 0.7
+    run = simulate("restart", "restart_pinned", pair_e1=vbe1, pin_offset=offset)
+    run.check()
+    assert run["held_gap_v"] == pytest.approx(abs(offset), abs=1e-6)
+    if abs(offset) <= 0.05:
+        assert run["vref"] == pytest.approx(vbe1 + offset, abs=1e-5) and not run.gated
+    else:
+        assert run.gated and "vref" not in run
 
 
 RESTART_GATES = {
@@ -743,12 +1013,17 @@ def run_rtc(folder, **params):
     return Run(done.returncode, done.stdout, done.stderr + (log.read_text() if log.exists() else ""))
 
 
+# the deck hands rtc_scale over with six digits, which moves the fake's vref by up to 0.5 uV a point
+RTC_STEP_MV = 2e-3
+
+
 def rtc_vref(values):
     tc1 = SHEET_TC1 + SHEET_TC1_PER_OHM * CORNER_SHEET
     vref = []
     for celsius in TEMPERATURES:
         scale = 1 + tc1 * (celsius - 25) + SHEET_TC2 * (celsius - 25) ** 2
-        vref.append(values["vref_nominal"] + values["vref_slope"] * (celsius - 27) + values["sheet_weight"] * (scale - 1))
+        vref.append(values["vref_nominal"] + values["vref_slope"] * (celsius - 27) + values["sheet_weight"] * (scale - 1)
+                    + jumps(values, celsius))
     return vref
 
 
@@ -760,6 +1035,8 @@ def test_rtc_box(tmp_path):
     assert run["vref_25c_v"] == pytest.approx(vref[13], abs=1e-5)
     assert run["vref_min_v"] == pytest.approx(min(vref), abs=1e-5)
     assert run["vref_max_v"] == pytest.approx(max(vref), abs=1e-5)
+    assert run["step_mv"] == pytest.approx(step_mv(vref), abs=RTC_STEP_MV)
+    assert run["vbg_gap_mv"] == pytest.approx(0, abs=1e-4)
     bias = [values["bias_current"] * (1 + values["bias_tc"] * (celsius - 27)) * 1e6 for celsius in TEMPERATURES]
     assert run["ibias_cold_ua"] == pytest.approx(bias[0], rel=1e-4)
     assert run["ibias_hot_ua"] == pytest.approx(bias[-1], rel=1e-4)
@@ -770,6 +1047,31 @@ def test_rtc_gate(tmp_path):
     run.check()
     assert "vref_min_v" in run and run.gated
     assert "tc_ppm" not in run
+
+
+@pytest.mark.parametrize("case", TEMPCO_WORST)
+def test_rtc_smoothness(tmp_path, case):
+    params = RTC | TEMPCO_WORST[case]
+    values = BASE | params
+    vref = rtc_vref(values)
+    run = run_rtc(tmp_path, **params)
+    assert run["step_mv"] == pytest.approx(step_mv(vref), abs=RTC_STEP_MV)
+    assert run["vbg_gap_mv"] == pytest.approx(gap_mv(values), abs=1e-4)
+    assert run["tc_ppm"] == pytest.approx(box_ppm(vref), rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.96, 1.04], ids=["under", "over"])
+@pytest.mark.parametrize("case", SMOOTH_LIMITS)
+def test_rtc_smoothness_limit(tmp_path, case, scale):
+    params = RTC | smooth_limit(case, scale)
+    values = BASE | params
+    vref = rtc_vref(values)
+    run = run_rtc(tmp_path, **params)
+    if smooth_verdict(run, vref, values, scale, RTC_STEP_MV):
+        assert run["tc_ppm"] == pytest.approx(box_ppm(vref), rel=1e-4)
+        assert not run.gated
+    else:
+        assert run.gated and "tc_ppm" not in run
 
 
 # a missing start-up device must void the gated figure, and the
@@ -783,6 +1085,7 @@ MISSING_START = {
     "supply": ("idd_ua", dict(top="supply", **SUPPLY)),
     "dc": ("vref", dict(top="dc")),
     "restart": ("vref", dict(top="restart", **RESTART)),
+    "pdpulse": ("overshoot_pct", dict(top="wakeup", **PDPULSE)),
     "core_loop": ("pm_deg", dict(blocks=("loop",), **LOOP)),
     "buffer_loop": ("pm_deg", dict(blocks=("loop",), **LOOP)),
 }

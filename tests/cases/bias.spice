@@ -1,6 +1,6 @@
 * bias with set read-out currents
 
-.subckt sisgap_bias vdd vss pd vbp vbn en enb
+.subckt sisgap_bias vdd vss pd vbp vbn vbt vbc en enb
 
 * own rail, so the read-out currents stay out of i(vdd)
 vrail rail vss 3.3
@@ -23,6 +23,8 @@ vtail tail vss 0.075
 
 * outputs
 bvbp vbp vss v = v(vdd) - 1.2
+bvbt vbt vss v = v(vdd) - 1.2
+bvbc vbc vss v = v(vdd) - 1.8
 vvbn vbn vss 0.8
 ben en vss v = v(vdd) - v(pd)
 benb enb vss v = v(pd)

@@ -1,7 +1,7 @@
 * loop blocks as transconductors into RC loads
 
 * core, inverting, err resting at 1.0 V
-.subckt sisgap_core vdd vss vbp vbg err
+.subckt sisgap_core vdd vss vbp vbt vbc enb vbg err
 cin vbg vss {core_cin}
 bcore vss err i = {core_gm} * ({vref_nominal} - v(vbg))
 rcore err rest {core_r}
@@ -9,7 +9,7 @@ vrest rest vss 1.0
 ccore err vss {core_c}
 .ends sisgap_core
 
-.subckt sisgap_gain vdd vss vbp enb err vbg
+.subckt sisgap_gain vdd vss vbt enb err vbg
 bgain vss vbg i = {gain_gm} * (v(err) - 1.0)
 rgain vbg rest {gain_r}
 vrest rest vss {vref_nominal}

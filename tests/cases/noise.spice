@@ -1,7 +1,7 @@
 * steady reference behind one resistor, its level set by log of the bias current
 
 .subckt sisgap VDD VSS PD VREF
-xbias VDD VSS PD vbp vbn en enb sisgap_bias
+xbias VDD VSS PD vbp vbn vbt vbc en enb sisgap_bias
 xcore VSS fixed_core
 
 * follow vbn below 1 mHz only, so the bias leg adds no noise in band

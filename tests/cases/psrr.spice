@@ -1,7 +1,7 @@
 * supply ripple through one pole
 
 .subckt sisgap VDD VSS PD VREF
-xbias VDD VSS PD vbp vbn en enb sisgap_bias
+xbias VDD VSS PD vbp vbn vbt vbc en enb sisgap_bias
 xcore VSS fixed_core
 bripple ripple VSS v = v(VDD) - {vdd}
 rripple ripple lag 1k

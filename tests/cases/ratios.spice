@@ -36,7 +36,7 @@ bs2 ds2 vss i = v(unit) * 1e-6
 .ends ratio_core
 
 .subckt sisgap VDD VSS PD VREF
-xbias VDD VSS PD vbp vbn en enb sisgap_bias
+xbias VDD VSS PD vbp vbn vbt vbc en enb sisgap_bias
 xcore VSS ratio_core
 vvref VREF VSS {vref_nominal}
 .ends sisgap

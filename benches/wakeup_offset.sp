@@ -1,0 +1,59 @@
+sisgap wake-up with pair 1 offset by 3 sigma, 0.5 mV sigma for its W=70 L=16 devices
+.include cells/sisgap.spice
+.param offset=1.5e-3
+
+vdd vdd 0 {vdd}
+vpd pdin 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+rpd pdin pd 1k
+xdut vdd 0 pd vref sisgap
+cload vref 0 10p
+* alter replaces the kit's delvto, which also holds the corner's threshold shift,
+* so the corner term is computed here as the kit's pfet_g5v0d10v5 card does for W=70 L=16
+vofs ofs 0 {sw_vth0_sky130_fd_pr__pfet_g5v0d10v5 * (0.011 * 8 / 16 + 0.989) * (-0.012 * 7 / 70 + 1.012) * (0.0030 * 56 / (70 * 16) + 0.9970) + offset}
+rofs ofs 0 1meg
+
+.control
+save v(vref) v(xdut.vbg) v(ofs) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+* offset on the on-side device, added to the corner's own threshold shift
+op
+let shift = v(ofs)
+alter m.xdut.xcore.xm1a.msky130_fd_pr__pfet_g5v0d10v5 delvto = $&shift
+echo "delvto_v = $&shift"
+tran 10n 65u
+linearize
+
+let last = length(time) - 1
+let vfinal = v(vref)[last]
+let ibias_ua = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id][last]) * 1e6
+let istart_na = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id][last]) * 1e9
+echo "vref_v = $&vfinal"
+echo "ibias_ua = $&ibias_ua"
+echo "istart_na = $&istart_na"
+
+* last sample outside the 0.5 % band, counted from the 50 % point of the pd edge
+let outside = abs(v(vref) - vfinal) gt 0.005 * vfinal
+let index = vector(length(time))
+let lastout = vecmax(outside * index)
+let twake = (time[lastout + 1] - 5.005e-6) * 1e6
+let drift = abs(v(vref)[last] - v(vref)[last - 500]) / vfinal * 100
+let vedge = v(vref)[500]
+
+* peak over the whole wake-up
+let peak = vecmax(v(vref))
+let vbg_peak = vecmax(v(xdut.vbg))
+echo "vbg_peak_v = $&vbg_peak"
+let overshoot = (peak / vfinal - 1) * 100
+echo "vref_peak_v = $&peak"
+
+let ok = 0
+if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and istart_na le 20 and drift le 0.05 and vedge le 0.01
+  let ok = 1
+end
+if ok > 0
+  echo "t_wake_us = $&twake"
+  echo "overshoot_pct = $&overshoot"
+else
+  echo "gate: vref not off at the edge or unsettled, bias current or start-up leg out of band, no figure"
+end
+.endc
+.end
