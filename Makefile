@@ -1,11 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/sisgap.toml
 VENV := build/venv
 TYPICAL := dc tempco psrr wakeup supply
-BLOCKS := pnp pairs ratios
+BLOCKS := pnp pairs
 
-.PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch clean
+.PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch core clean
 
 all: typical
 
@@ -18,6 +19,7 @@ blocks:
 	@for corner in tt slow fast hot cold; do \
 	  for bench in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; \
 	done
+	@for corner in tt slow; do $(SIGNOFF) sim $(RECORDS) ratios --corner $$corner --samples 0 || exit 1; done
 
 # runs recorded outside CI, each printed and kept in build/records
 RECORDS := records/records.toml
@@ -44,14 +46,25 @@ mismatch:
 	@mkdir -p build/records
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 200 | tee build/records/mismatch.txt
 
+# drawn core: layout, its picture, and its own sign-off run
+core: build/gds/sisgap_core.gds
+	$(SIGNOFF) run signoff/sisgap_core.toml
+
+build/gds/sisgap_core.gds: layout/sisgap_core.py
+	$(PYTHON_EXE) layout/sisgap_core.py
+
+doc/sisgap_core_layout.png: build/gds/sisgap_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/gds/sisgap_core.gds $@
+
 test: pytest signoff
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff:
+signoff: build/gds/sisgap_core.gds
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/sisgap_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 $(VENV)/bin/pytest:

@@ -6,13 +6,20 @@ vpd pdin 0 0
 rpd pdin pd 1k
 xdut vdd 0 pd vref sisgap
 cload vref 0 10p
+
+* probe device beside the macro: a copy of a pair 2 tail unit at the core's node
+* voltages, its drain held by a follower, supplied from its own source. it reads
+* the saturation margin where the extracted core's devices have lost their names
+vprobe prail 0 {vdd}
+et2 pt2 0 xdut.xcore.t2u 0 1
+xpt2 pt2 xdut.vbt prail prail sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
 .nodeset v(vref)=1.2 v(xdut.vbg)=1.2 v(xdut.vbp)={vdd-1.2} v(xdut.err)=1.0 v(xdut.xcore.fold)=1.0
 
 .control
 * at the default reltol the core loop lands up to 1 mV apart between neighbouring points
 option reltol=1e-5
 save v(vref) v(xdut.vbg) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xpt2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xpt2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 dc temp -40 85 5
 
 let points = length(v(vref))
@@ -38,7 +45,7 @@ echo "step_mv = $&step"
 echo "vbg_gap_mv = $&gap"
 
 * headroom of pair 2's tail over the sweep
-let margin = abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xt2a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin = abs(@m.xpt2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xpt2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin_min = vecmin(margin)
 
 * every point must be present, in band, on a started bias, smooth and followed by the buffer

@@ -151,15 +151,4 @@ xeq la det lb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xpla la enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplb lb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimate
-cw1 e1 vss 20f
-cw2 e2 vss 20f
-cw3 la vss 30f
-cw4 lb vss 30f
-cw5 fold vss 20f
-cw6 err vss 20f
-cw7 s1 vss 10f
-cw8 s2 vss 10f
-cw9 t1 vss 10f
-cw10 r vss 10f
 .ends sisgap_core

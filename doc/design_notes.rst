@@ -353,3 +353,155 @@ mismatch, schematic, tt), VREF sigma in mV: bias 3.2 (of it the core mirror
 1.7, 4.0 before the resize), pair 1 2.5, tail ratio 1.7, loads 1.5, buffer 1.3,
 folding sources 1.2, pair 2 1.1, assist 1.1, folding mirror 1.0, m mirror 0.9,
 pnp sources 0.7, pnp 0.4, bias resistor 0.1, gain stage 0.0.
+
+**Crossings** (`make crossings`, schematic, each block's shortest bench at the
+crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF, V
+     - Tempco, ppm/C
+     - Tail margin, V
+     - Pair 1 drain margin, V
+     - PSRR, dB
+     - Core PM, deg
+     - Buffer PM, deg
+     - Wake-up, us
+   * - ss, 3.0 V, 85 C, R high
+     - 1.1824
+     - 45.9
+     - 0.185
+     - 0.199
+     - 53.3
+     - 52.0
+     - 81.6
+     - 12.2
+   * - ff, 3.0 V, -40 C, R low
+     - 1.1745
+     - 48.9
+     - 0.278
+     - 0.661
+     - 68.1
+     - 56.4
+     - 80.2
+     - 9.2
+   * - ff, 3.0 V, -40 C, R high
+     - 1.1795
+     - 45.5
+     - 0.278
+     - 0.669
+     - 68.3
+     - 56.7
+     - 80.0
+     - 9.2
+   * - ff, 3.6 V, 85 C, R high
+     - 1.1784
+     - 49.1
+     - 0.686
+     - 0.153
+     - 54.4
+     - 53.5
+     - 69.0
+     - 11.3
+   * - ss, 3.0 V, -40 C, R low
+     - 1.1794
+     - 48.9
+     - 0.185
+     - 0.706
+     - 62.3
+     - 58.2
+     - 81.1
+     - 11.1
+   * - ss, 3.0 V, 85 C, R low
+     - 1.1765
+     - 48.9
+     - 0.185
+     - 0.186
+     - 53.3
+     - 51.7
+     - 81.6
+     - 12.1
+   * - sf, 3.0 V, 85 C, R low
+     - 1.1754
+     - 39.0
+     - 0.148
+     - 0.285
+     - 58.9
+     - 54.7
+     - 82.0
+     - 12.1
+   * - sf, 3.6 V, -40 C, R high
+     - 1.1808
+     - 46.8
+     - 0.746
+     - 0.811
+     - 54.8
+     - 61.7
+     - 75.5
+     - 8.7
+   * - fs, 3.0 V, -40 C, R high
+     - 1.1817
+     - 71.4
+     - 0.316
+     - 0.570
+     - 67.1
+     - 53.4
+     - 75.9
+     - 9.5
+   * - fs, 3.6 V, 85 C, R low
+     - 1.1684
+     - no figure
+     - 0.641
+     - 0.041
+     - 55.0
+     - 51.0
+     - 67.1
+     - 10.6
+
+Every crossing works and keeps its overshoot below 1.1 %, with one miss. At fs
+(fast PMOS, slow NMOS) and 85 C pair 1's on-side drain comes within 0.04 V of
+leaving saturation, because the slow NMOS loads raise la while the fast PMOS
+and the low VBE2 lower e2 + |Vtp|; VREF bends at the hot end (a 0.58 mV step,
+so the tempco bench gives no figure; the box of the points is about 87 ppm/C).
+Three attempts were recorded: loads and m mirror of W=30 (0.12 V of drain
+margin, but the 1 us supply ramp then settles in 20.2 us at slow on the
+schematic), W=30 with a stronger start device (L=10: 19.3 us, no room for
+extraction) and W=40 (0.18 V, 23 us). The wider loads slow the charging of the
+load nodes, which sets the ramp time. The case is listed as unmet. fs at -40 C
+gives 71.4 ppm/C, inside the limit and above the 60 ppm/C target.
+
+**Wake-up with pair 1 offset by 3 sigma** (`make offset`, slow corner,
+schematic, +-1.5 mV on xm1a): VREF 1.1905 and 1.1781 V against 1.1844 V
+without offset, wake-up 11.2 us both, peaks 0.04 % above final.
+
+**Supply held at 2.7 V** (`make hold`, schematic): below the stack that pair
+2 needs (about 2.85 V at -40 C) the tail reference loses its drain headroom,
+vbt falls, and the gain stage's load, which runs from vbt, pulls vbg to the
+rail: vbg 2.43 V and VREF 2.43 V at cold, 2.45 V at slow. The reference is not
+valid below the supply range. On a 1 ms ramp it recovers before VDD reaches
+3.0 V (peak 0.05 % above final from 3.0 V on, startup_overshoot row).
+
+Layout
+------
+
+**Latch-up reach.** Magic's full rules want every diffusion point within 15 um
+of a tap contact in its own well, which KLayout's deck does not check; shared
+two-finger islands of the W=160 tails gave 12 LU.3 errors. The tails and pair
+1 use one finger per island with tap columns between islands, and the folding
+sources fingers of 24 with taps above and below. The assist (W=29) cannot be
+split into fingers of its own bin, so each of its devices has its own island.
+
+**Extracted load nodes.** The schematic's wire estimates (30 fF on la and lb)
+left out the gate heads and contact bands of the 12 and 9 gates at L=20 on
+those nodes: la extracts at 195 fF and lb at 168 fF; tracks that first ran the
+full length of every row had given 393 and 361 fF. The estimates were removed
+from the schematic once the core was drawn, because the extracted netlist
+replaces it in every bench.
+
+**Extraction renumbers devices.** Benches that read the core's devices by name
+(tail margins, pair 1's threshold) lost them on the extracted core. The dc and
+tempco benches now place probe copies of a tail unit and of pair 1's devices
+beside the macro, at the core's node voltages, and the ratios bench runs on the
+schematic in records/records.toml.

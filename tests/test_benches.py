@@ -44,12 +44,13 @@ BASE = {
     "bias_line_down": 0,
     "start_current": 1e-9,
     "start_doubling": 1e9,
-    "tail_vsg": 1.2,
+    "tail_vsg": 1.15,
     "tail1_vsd": 0.6,
     "tail2_vsd": 0.6,
     "tail_drift": 0,
     "pair_e1": 0.65,
     "pair_e2": 0.6,
+    "pair_s1": 1.8,
     "pair_la": 1.2,
     "pair_lb": 1.2,
     "e1_slope": 0,
@@ -215,18 +216,24 @@ def simulate(bench, top=None, blocks=(), bias="bias", temperature=None, **params
     return run_text(compose(lines[0], body, BASE | params | options), top)
 
 
-def probe(top, analysis, names, **params):
-    body = [".include cells/sisgap.spice", "vdd vdd 0 {vdd}", "vpd pd 0 0", "xdut vdd 0 pd vref sisgap", ".control"]
-    body += ["save " + " ".join(names.values()), analysis]
+# one kit device alone at set terminal voltages, on the fake models, source and bulk tied
+def lone_pfet(width, gate, source, drain, analysis="op"):
+    names = {quantity: f"@m.xlone.msky130_fd_pr__pfet_g5v0d10v5[{quantity}]" for quantity in ("vds", "vdsat", "vth")}
+    area, perimeter = 0.29 * width, 2 * width + 0.58
+    lines = [f"lone pfet W={width} L=16", f'.include "{CASES / "devices.spice"}"',
+             f"vsource s 0 {source}", f"vgate g 0 {gate}", f"bdrain d 0 v = {drain}",
+             f"xlone d g s s sky130_fd_pr__pfet_g5v0d10v5 w={width} l=16 ad={area} as={area} pd={perimeter} ps={perimeter}",
+             ".control", "save " + " ".join(names.values()), analysis]
     for name, vector in names.items():
-        body += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
-    body.append(".endc")
-    options = {"bias": "bias", "blocks": (), "temperature": None}
-    return run_text(compose(f"{top} fake, {analysis}", body, BASE | params | options), top)
+        lines += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
+    return run_text("\n".join(lines + [".endc", ".end"]) + "\n")
 
 
-def device(path, quantity):
-    return f"@m.xdut.xcore.{path}.msky130_fd_pr__pfet_g5v0d10v5[{quantity}]"
+# saturation margin of a tail unit, its source on the 3.3 V supply
+# tail_vsg is kept off the fake vbp's 1.2 V, so that a probe gate on vbp reads wrong
+def tail_margins(values, vsd, analysis="op"):
+    unit = lone_pfet(160, 3.3 - values["tail_vsg"], 3.3, f"3.3 - ({vsd})", analysis)
+    return [abs(vds) - abs(vdsat) for vds, vdsat in zip(unit.series("vds"), unit.series("vdsat"))]
 
 
 def box_ppm(values):
@@ -392,12 +399,14 @@ def test_tempco_gate(case):
     assert "tc_ppm" not in run and "tail_margin_min_v" not in run
 
 
+# pair 1's tail has 0.1 V more drain-source voltage, so a probe on t1u reads a larger margin
 @pytest.mark.parametrize("drift", [2e-3, -2e-3], ids=["worst_cold", "worst_hot"])
 def test_tempco_tail_margin(drift):
     params = TEMPCO | {"tail2_vsd": 0.5, "tail_drift": drift}
-    sweep = probe("tempco", "dc temp -40 85 5", {"vds": device("xt2a", "vds"), "vdsat": device("xt2a", "vdsat")}, **params)
-    margins = [abs(vds) - abs(vdsat) for vds, vdsat in zip(sweep.series("vds"), sweep.series("vdsat"))]
+    values = BASE | params
+    margins = tail_margins(values, f"{values['tail2_vsd']} + {drift} * (temper - 27)", "dc temp -40 85 5")
     assert len(margins) == 26
+    assert margins.index(min(margins)) == (0 if drift > 0 else 25)
     run = simulate("tempco", "tempco", **params)
     assert run["tail_margin_min_v"] == pytest.approx(min(margins), abs=1e-4)
 
@@ -801,28 +810,25 @@ def test_noise_missing_triode():
     assert "vn_uvrms" not in run and run.gated
 
 
-# dc margins, worse device first and second
+# dc margins, worse device first and second, and second below zero
 
 DC_ORDERS = {
     "first_worse": {"tail1_vsd": 0.45, "tail2_vsd": 0.7, "pair_la": 1.3, "pair_lb": 1.2},
     "second_worse": {"tail1_vsd": 0.75, "tail2_vsd": 0.5, "pair_la": 1.2, "pair_lb": 1.4},
+    "second_negative": {"tail1_vsd": 0.6, "tail2_vsd": 0.05, "pair_la": 1.2, "pair_lb": 1.75},
 }
 
 
 @pytest.mark.parametrize("order", DC_ORDERS)
 def test_dc_margins(order):
     params = DC_ORDERS[order]
-    names = {"t1_vds": device("xt1", "vds"), "t1_vdsat": device("xt1", "vdsat"),
-             "t2_vds": device("xt2a", "vds"), "t2_vdsat": device("xt2a", "vdsat"),
-             "m1a_vth": device("xm1a", "vth"), "m1b_vth": device("xm1b", "vth")}
-    point = probe("dc", "op", names, **params)
     values = BASE | params
-    tails = [abs(point[f"{tail}_vds"]) - abs(point[f"{tail}_vdsat"]) for tail in ("t1", "t2")]
+    tails = [tail_margins(values, values[f"tail{side}_vsd"])[0] for side in (1, 2)]
 
     # pair 1 saturates while its drain stays below gate + |vth|, and xm1a has its gate on e2
-    drains = [values["pair_e2"] + abs(point["m1a_vth"]) - values["pair_la"],
-              values["pair_e1"] + abs(point["m1b_vth"]) - values["pair_lb"]]
-    worse = 0 if order == "first_worse" else 1
+    pair = [(values["pair_e2"], values["pair_la"]), (values["pair_e1"], values["pair_lb"])]
+    drains = [gate + abs(lone_pfet(58, gate, values["pair_s1"], drain)["vth"]) - drain for gate, drain in pair]
+    worse = 0 if order.startswith("first") else 1
     assert tails[worse] < tails[1 - worse] - 0.05 and drains[worse] < drains[1 - worse] - 0.05
 
     run = simulate("dc", "dc", **params)
@@ -831,10 +837,21 @@ def test_dc_margins(order):
     assert run["vref"] == pytest.approx(BASE["vref_nominal"], abs=1e-4)
 
 
-def test_dc_gate():
-    run = simulate("dc", "dc", vref_nominal=1.30)
+DC_GATES = {
+    "vref_high": {"vref_nominal": 1.30},
+    "vref_low": {"vref_nominal": 1.14},
+    "bias_low": {"bias_current": 1e-6},
+    "bias_high": {"bias_current": 3.5e-6},
+    "start_high": {"start_current": 30e-9},
+    "dead": {"vref_nominal": 0, "bias_current": 0},
+}
+
+
+@pytest.mark.parametrize("case", DC_GATES)
+def test_dc_gate(case):
+    run = simulate("dc", "dc", **DC_GATES[case])
     run.check()
-    assert run.gated
+    assert "vref_v" in run and run.gated
     assert "vref" not in run and "tail_margin_v" not in run and "pair1_drain_margin_v" not in run
 
 
@@ -1099,3 +1116,6 @@ def test_missing_start_device(bench):
     assert any("xmstart" in error for error in run.errors)
     with pytest.raises(pytest.fail.Exception):
         run.check()
+
+    # the analysis must still complete, so that the missing device and not the fake voids the figure
+    assert not any(re.search("aborted|timestep too small", error, re.IGNORECASE) for error in run.errors)

@@ -23,7 +23,7 @@ vtail tail vss 0.075
 
 * outputs
 bvbp vbp vss v = v(vdd) - 1.2
-bvbt vbt vss v = v(vdd) - 1.2
+bvbt vbt vss v = v(vdd) - {tail_vsg}
 bvbc vbc vss v = v(vdd) - 1.8
 vvbn vbn vss 0.8
 ben en vss v = v(vdd) - v(pd)

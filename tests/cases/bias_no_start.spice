@@ -10,7 +10,7 @@ bcore_p core_p vss v = v(vdd) - 1.2
 vcas_n cas_n vss 1.8
 vtail tail vss 0.075
 bvbp vbp vss v = v(vdd) - 1.2
-bvbt vbt vss v = v(vdd) - 1.2
+bvbt vbt vss v = v(vdd) - {tail_vsg}
 bvbc vbc vss v = v(vdd) - 1.8
 vvbn vbn vss 0.8
 ben en vss v = v(vdd) - v(pd)

@@ -27,7 +27,7 @@ vcore_n core_n vss 0.79
 bcore_p core_p vss v = v(vdd) - 1.2
 
 bvbp vbp vss v = v(vdd) - 1.2
-bvbt vbt vss v = v(vdd) - 1.2
+bvbt vbt vss v = v(vdd) - {tail_vsg}
 bvbc vbc vss v = v(vdd) - 1.8
 ben en vss v = v(vdd) - v(pd)
 benb enb vss v = v(pd)
