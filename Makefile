@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/sisgap.toml
 VENV := build/venv
 TYPICAL := dc tempco psrr wakeup supply
-BLOCKS := pnp pairs
+BLOCKS := pnp pairs bias bias_rtc
 
 .PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch core clean
 

@@ -1,7 +1,7 @@
 # sisgap
 
 sisgap is a bandgap voltage reference hard macro for SKY130. It gives about
-1.19 V, untrimmed, on the 3.3 V analog rail (3.0 to 3.6 V) of an image-sensor
+1.18 V, untrimmed, on the 3.3 V analog rail (3.0 to 3.6 V) of an image-sensor
 chip, where it feeds the column ADC ramps and bias lines with up to 10 pF. A
 power-down pin, PD, turns it off and it wakes up in a specified time. The gain
 that scales the PTAT term is not a resistor ratio: a PMOS pair takes the pnp
@@ -11,7 +11,7 @@ currents sets the gain (an F-F-1 transconductor pair). Every device is a
 g5v0d10v5 MOS or a pnp_05v5, with one res_xhigh_po in the bias.
 
 ```text
- PD ──► sisgap_bias ──► vbp, vbn, en, enb to every block
+ PD ──► sisgap_bias ──► vbp, vbn, vbt, vbc, en, enb to every block
 
         sisgap_core                      sisgap_gain         sisgap_buffer
        ┌──────────────────────────┐     ┌─────────────┐     ┌───────────────┐
@@ -23,33 +23,63 @@ g5v0d10v5 MOS or a pnp_05v5, with one res_xhigh_po in the bias.
                     └──────────── vbg ───────────────────┘
 ```
 
+The bias is a beta multiplier whose loop resistance is four NMOS triode units,
+with the res_xhigh_po carrying about 5 % of the loop current, so the resistor's
+sheet spread and real temperature coefficient move the current only a little.
+The tails run from their own gate line (vbt) near 0.1 V overdrive, set by a
+reference whose drain sits where the tails' drains sit, for headroom at 3.0 V
+and -40 C and for supply rejection. On a wake-up the core's load nodes stay
+shorted until pair 1's current has arrived, so the output approaches its final
+value from below.
+
 ## Results
 
-Figures from the schematic (every block as transistors, with junction areas and
-estimated wire loads), from the sign-off run of this revision,
-`signoff run signoff/sisgap.toml`, table in build/signoff/sisgap/spec/table.md.
-The five corners are those of the specification's lock: tt (3.3 V, 27 C), slow
-(ss, 3.0 V, -40 C, high R and C), fast (ff, 3.6 V, 85 C, low R and C), hot (ff,
-3.0 V, 85 C, low R and C) and cold (sf, 3.0 V, -40 C, low R and C).
+Figures from the sign-off run of this revision, `make signoff` (both
+configurations), table in build/signoff/sisgap/spec/table.md. The core is
+drawn and its extracted netlist (capacitance only) replaces its schematic in
+every bench; the bias, gain stage and buffer are schematics with junction areas
+and estimated wire loads. The five corners are those of the specification's
+lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
+3.6 V, 85 C, low R and C), hot (ff, 3.0 V, 85 C, low R and C) and cold (sf,
+3.0 V, -40 C, low R and C).
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| VREF | 1.17 to 1.25 V at tt, 1.15 to 1.27 V | 1.187 V | 1.169 V, slow | schematic |
-| Temperature coefficient, box, -40 to 85 C | 75 ppm/C | 63.8 | 91.9, cold (missed at four corners) | schematic |
-| VREF sigma, 30 mismatch samples | 10 mV | 9.1 mV | | schematic |
-| PSRR at 1 kHz | 45 dB | 49.9 dB | 21.1 dB, cold (missed) | schematic |
-| Wake-up to 0.5 % into 10 pF | 20 us | 10.0 us | 12.5 us, cold | schematic |
-| Start-up after a 1 us or 1 ms supply ramp | 20 us | 14.2 us | 18.3 us, slow | schematic |
-| Supply current | 60 uA | 34.2 uA | | schematic |
-| Power-down current, fast, 85 C | 200 nA | | 2.7 nA | schematic |
-| Phase margin, core loop | 45 deg | 50.5 | 46.2, hot | schematic |
-| Phase margin, buffer into 10 pF | 45 deg | 55.7 | 49.6, fast | schematic |
-| Output noise, 10 Hz to 100 kHz (stretch) | 200 uVrms | 208 uVrms | | .noise on the schematic, resistor added by hand |
-| Temperature coefficient at tt (stretch) | 40 ppm/C | 63.8 | | schematic |
-| Temperature coefficient, resistor coefficient restored (own row) | 75 ppm/C | 252.6 | 263.5, cold (missed) | schematic |
+| VREF | 1.17 to 1.25 V at tt, 1.15 to 1.27 V | 1.1845 V | 1.1716 V, hot | extracted core |
+| Temperature coefficient, box, -40 to 85 C | 75 ppm/C | 43.5 | 52.6, fast | extracted core |
+| Temperature coefficient, resistor coefficient restored (own row) | 75 ppm/C | 39.2 | 45.3, cold | extracted core |
+| VREF sigma, 30 mismatch samples | 10 mV | 4.96 mV | | extracted core |
+| PSRR at 1 kHz | 45 dB | 49.8 dB | 49.6 dB, hot | extracted core |
+| Wake-up to 0.5 % into 10 pF | 20 us | 10.5 us | 12.3 us, slow | extracted core |
+| Wake-up overshoot (own row) | 5 % | 0.11 % | 0.40 %, fast | extracted core |
+| Overshoot after a PD pulse of 100 ns to 5 us (own row) | 5 % | 0.22 % | 0.83 %, fast, 100 ns | extracted core |
+| Start-up after a 1 us or 1 ms supply ramp | 20 us | 13.4 us | 18.9 us, slow, 1 us | extracted core |
+| Start-up overshoot once VDD has passed 3.0 V (own row) | 5 % | 0.06 % | 0.11 %, fast | extracted core |
+| Supply current | 60 uA | 45.1 uA | | extracted core |
+| Power-down current, fast, 85 C, PD at VDD | 200 nA | | 27.5 nA | extracted core |
+| Power-down current, fast, 85 C, PD at VIH (own row) | 200 nA | | 34.9 nA | extracted core |
+| Phase margin, core loop | 45 deg | 52.5 | 48.3, hot | extracted core |
+| Phase margin, buffer into 10 pF | 45 deg | 77.2 | 69.3, fast | extracted core |
+| Tail saturation margin over -40 to 85 C (own row) | 0.1 V | 0.53 V | 0.148 V, cold | extracted core |
+| Pair 1 drain margin (own row) | 0.1 V | 0.41 V | 0.140 V, fast | extracted core |
+| Bias current line sensitivity (own row) | 0.5 %/V | 0.013 | 0.017, slow | extracted core |
+| Recovery from vbg held at VBE1 with the load nodes shorted (own row) | 1.15 to 1.27 V | 1.1845 V | 1.1716 V, hot | extracted core |
+| Output noise, 10 Hz to 100 kHz (stretch) | 200 uVrms | 200.6 uVrms | | .noise with the extracted core, resistor added by hand |
+| Temperature coefficient at tt (stretch) | 40 ppm/C | 43.5 | | extracted core |
+| pnp delta VBE against VT ln 64, core alone (signoff/sisgap_core.toml) | 3 % | 1.31 % | 1.47 %, slow | extracted core |
+| Core area (reported only) | | 74,258 um2 (261.2 x 284.4 um) | | layout |
 
-The model row and the drawn core are not built yet. Every unmet row and every
-part not built is listed with its reason in `signoff/pending`, which CI prints.
+The model row and the model, its fitting flow, the measurement code and the
+datasheet are not built yet. Every unmet row, every part not built and every
+stretch miss is listed with its reason in `signoff/pending`, which CI prints;
+among them, the fs crossing at 85 C, where pair 1's drain margin falls to
+0.04 V.
+
+Runs outside CI, recorded in doc/design_notes.rst with their figures: 200
+mismatch samples (`make mismatch`, sigma 5.37 mV on the schematic), each
+block's benches at ten crossings of process, supply, temperature and resistor
+(`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`) and
+the supply held at 2.7 V (`make hold`).
 
 ## Ports
 
@@ -58,12 +88,24 @@ part not built is listed with its reason in `signoff/pending`, which CI prints.
 | VDD | supply | 3.0 to 3.6 V | analog rail |
 | VSS | supply | 0 V | ground, also the pnp collectors |
 | PD | input | 3.3 V CMOS, VIH 0.7 VDD, VIL 0.3 VDD | high powers the macro down |
-| VREF | output | about 1.19 V, 0 V in power-down | reference, 10 pF load |
+| VREF | output | about 1.18 V, 0 V in power-down | reference, 10 pF load |
 
-The buffer cell has its inverting input as a port of its own (fb), tied to
-VREF in the top cell, so that a bench can break the buffer's loop. The core
-takes no enable: in power-down every current it draws comes from vbp, which the
-bias pulls to VDD.
+The PD input trips near 0.43 VDD and draws at most 35 nA with PD at VIH. VREF
+is valid only inside the supply range: held at 2.7 V the core has no balance
+point and VREF rises to about 2.4 V. The buffer cell has its inverting input as
+a port of its own (fb), tied to VREF in the top cell, so that a bench can break
+the buffer's loop.
+
+## Layout
+
+The core is drawn by `layout/sisgap_core.py`, a klayout.db script, into
+build/gds/sisgap_core.gds: the 3 x 3 pnp array in common centroid with Q1 at
+the centre, pair 1 and pair 2 interdigitated with dummies at the ends, the six
+tail units in common centroid with dummies, and the NMOS load and m mirror
+stacks in a two-row common centroid. Magic's and KLayout's DRC report no error
+and netgen's LVS matches (`make core`).
+
+![sisgap_core layout](doc/sisgap_core_layout.png)
 
 ## Use
 
@@ -71,24 +113,30 @@ Two commands set everything up and run it on a fresh machine with the tools
 below:
 
     make          # the typical benches: VREF, tempco, PSRR, wake-up, supply current
-    make test     # the bench tests, then the whole sign-off run
+    make test     # the bench tests, the core's layout, then both sign-off runs
 
 `.ci/run` installs what the project uses and calls `make test`. On a fresh
-clone with 8 cores it took 1 min 48 s, of which the sign-off run was 1 min 35 s.
-`make blocks` runs the block benches
-(pnp pair, realised gain, ratios) at every corner.
+clone with 8 cores it took 3 min 40 s, of which the two sign-off runs were
+3 min 17 s. `make blocks` runs the block benches (pnp pair, realised gain, bias
+law in both resistor modes) at every corner, and `make records` the runs
+recorded outside CI.
 
-The project needs `signoff`, the machine's sign-off command, with ngspice and
-the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its
-verdict, and only SIGNOFF PASS is signed off. This revision ends in SIGNOFF
-OPEN: everything that fails is on the pending list.
+The project needs `signoff`, the machine's sign-off command, with ngspice,
+Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and a Python
+with KLayout's module in `$PYTHON_EXE` (`.ci/run` installs it from PyPI where
+it is missing). The last line of a sign-off run is its verdict, and only
+SIGNOFF PASS is signed off. This revision ends in SIGNOFF PASS for the core's
+configuration and SIGNOFF OPEN for the macro's: everything that fails is on the
+pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block: sisgap_bias, sisgap_core, sisgap_gain, sisgap_buffer, and the top sisgap |
+| layout/ | the core's drawing script and the script that renders its picture |
 | benches/ | ngspice decks, one for each figure; tempco_rtc.py restores the resistor coefficient |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the macro's and the core's configurations, and the pending list |
+| records/ | the configuration of the runs recorded outside CI |
 | tests/ | bench tests with fake designs in tests/cases, and planted faults in tests/faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |
