@@ -36,7 +36,7 @@ crossings:
 
 offset:
 	@mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) wakeup_offset --corner slow --samples 0 --at offset=1.5e-3,-1.5e-3 | tee build/records/offset.txt
+	$(SIGNOFF) sim $(RECORDS) wakeup_offset --corner slow --samples 0 --at offset=1.7e-3,-1.7e-3 | tee build/records/offset.txt
 
 hold:
 	@mkdir -p build/records

@@ -12,16 +12,33 @@ cload vref 0 10p
 .control
 save v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vbg)
 dc temp -40 85 5
-let g_realised = (v(xdut.vbg) - v(xdut.xcore.e1)) / (v(xdut.xcore.e1) - v(xdut.xcore.e2))
-let g_25c = g_realised[13]
-let g_cold = g_realised[0]
-let g_hot = g_realised[25]
-let g_drift_pct = (vecmax(g_realised) - vecmin(g_realised)) / g_25c * 100
-let x_25c = (v(xdut.vbg)[13] - v(xdut.xcore.e1)[13])
-echo "g = $&g_25c"
-echo "g_cold = $&g_cold"
-echo "g_hot = $&g_hot"
-echo "g_drift_pct = $&g_drift_pct"
-echo "pair2_input_v = $&x_25c"
+
+* a dead or railed core gives no figure: both emitters within 0.3 to 0.9 V,
+* delta vbe within 20 to 200 mV and vbg within 0.9 to 1.5 V at every temperature
+let ve1 = v(xdut.xcore.e1)
+let ve2 = v(xdut.xcore.e2)
+let dvbe = ve1 - ve2
+let vbg = v(xdut.vbg)
+let ok = 0
+if vecmin(ve1) ge 0.3 and vecmax(ve1) le 0.9 and vecmin(ve2) ge 0.3 and vecmax(ve2) le 0.9
+  if vecmin(dvbe) ge 0.02 and vecmax(dvbe) le 0.2 and vecmin(vbg) ge 0.9 and vecmax(vbg) le 1.5
+    let ok = 1
+  end
+end
+if ok > 0
+  let g_realised = (vbg - ve1) / dvbe
+  let g_25c = g_realised[13]
+  let g_cold = g_realised[0]
+  let g_hot = g_realised[25]
+  let g_drift_pct = (vecmax(g_realised) - vecmin(g_realised)) / g_25c * 100
+  let x_25c = vbg[13] - ve1[13]
+  echo "g = $&g_25c"
+  echo "g_cold = $&g_cold"
+  echo "g_hot = $&g_hot"
+  echo "g_drift_pct = $&g_drift_pct"
+  echo "pair2_input_v = $&x_25c"
+else
+  echo "gate: an emitter, delta vbe or vbg out of band at some temperature, no figure"
+end
 .endc
 .end

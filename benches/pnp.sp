@@ -18,17 +18,31 @@ let vbe1_25c = vbe1[13]
 let dvbe_25c_mv = dvbe[13] * 1e3
 let vbe1_slope = (vbe1[14] - vbe1[12]) / 10 * 1e3
 let dvbe_slope = (dvbe[14] - dvbe[12]) / 10 * 1e3
-let g_zero_tc = -vbe1_slope / dvbe_slope
-let vref_zero_tc = vbe1_25c + g_zero_tc * dvbe[13]
 let vbe1_cold = vbe1[0]
 let vbe1_hot = vbe1[25]
-echo "vbe1_v = $&vbe1_25c"
-echo "vbe1_cold_v = $&vbe1_cold"
-echo "vbe1_hot_v = $&vbe1_hot"
-echo "vbe1_slope_mv_per_k = $&vbe1_slope"
-echo "dvbe_mv = $&dvbe_25c_mv"
-echo "dvbe_slope_mv_per_k = $&dvbe_slope"
-echo "g_zero_tc = $&g_zero_tc"
-echo "vref_zero_tc_v = $&vref_zero_tc"
+
+* a dead or railed core gives no figure: both emitters within 0.3 to 0.9 V and
+* delta vbe within 20 to 200 mV at every temperature, rising at least 0.1 mV/K
+let ve2 = v(xdut.xcore.e2)
+let ok = 0
+if vecmin(vbe1) ge 0.3 and vecmax(vbe1) le 0.9 and vecmin(ve2) ge 0.3 and vecmax(ve2) le 0.9
+  if vecmin(dvbe) ge 0.02 and vecmax(dvbe) le 0.2 and dvbe_slope ge 0.1
+    let ok = 1
+  end
+end
+if ok > 0
+  let g_zero_tc = -vbe1_slope / dvbe_slope
+  let vref_zero_tc = vbe1_25c + g_zero_tc * dvbe[13]
+  echo "vbe1_v = $&vbe1_25c"
+  echo "vbe1_cold_v = $&vbe1_cold"
+  echo "vbe1_hot_v = $&vbe1_hot"
+  echo "vbe1_slope_mv_per_k = $&vbe1_slope"
+  echo "dvbe_mv = $&dvbe_25c_mv"
+  echo "dvbe_slope_mv_per_k = $&dvbe_slope"
+  echo "g_zero_tc = $&g_zero_tc"
+  echo "vref_zero_tc_v = $&vref_zero_tc"
+else
+  echo "gate: an emitter or delta vbe out of band at some temperature, no figure"
+end
 .endc
 .end

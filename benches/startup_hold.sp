@@ -15,14 +15,21 @@ let last = length(time) - 1
 let vend = v(vref)[last]
 let vbg_end = v(xdut.vbg)[last]
 let ibias_ua = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id][last]) * 1e6
-meas tran peak max v(vref)
-meas tran vbg_peak max v(xdut.vbg)
+let peak = vecmax(v(vref))
+let vbg_peak = vecmax(v(xdut.vbg))
 let vdd_end = v(vdd)[last]
 echo "vdd_v = $&vdd_end"
-echo "vref_end_v = $&vend"
-echo "vbg_end_v = $&vbg_end"
 echo "ibias_ua = $&ibias_ua"
-echo "vref_peak_v = $&peak"
-echo "vbg_peak_v = $&vbg_peak"
+
+* a dead bias gives no figure; vref itself is what this record looks at, so it
+* has no band
+if ibias_ua ge 1.2 and ibias_ua le 3.2
+  echo "vref_end_v = $&vend"
+  echo "vbg_end_v = $&vbg_end"
+  echo "vref_peak_v = $&peak"
+  echo "vbg_peak_v = $&vbg_peak"
+else
+  echo "gate: bias current out of band, no figure"
+end
 .endc
 .end

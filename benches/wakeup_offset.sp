@@ -1,6 +1,6 @@
-sisgap wake-up with pair 1 offset by 3 sigma, 0.5 mV sigma for its W=70 L=16 devices
+sisgap wake-up with pair 1 offset by 3 sigma, 0.56 mV sigma for its W=58 L=16 devices
 .include cells/sisgap.spice
-.param offset=1.5e-3
+.param offset=1.7e-3
 
 vdd vdd 0 {vdd}
 vpd pdin 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
@@ -8,8 +8,8 @@ rpd pdin pd 1k
 xdut vdd 0 pd vref sisgap
 cload vref 0 10p
 * alter replaces the kit's delvto, which also holds the corner's threshold shift,
-* so the corner term is computed here as the kit's pfet_g5v0d10v5 card does for W=70 L=16
-vofs ofs 0 {sw_vth0_sky130_fd_pr__pfet_g5v0d10v5 * (0.011 * 8 / 16 + 0.989) * (-0.012 * 7 / 70 + 1.012) * (0.0030 * 56 / (70 * 16) + 0.9970) + offset}
+* so the corner term is computed here as the kit's pfet_g5v0d10v5 card does for W=58 L=16
+vofs ofs 0 {sw_vth0_sky130_fd_pr__pfet_g5v0d10v5 * (0.011 * 8 / 16 + 0.989) * (-0.012 * 7 / 58 + 1.012) * (0.0030 * 56 / (58 * 16) + 0.9970) + offset}
 rofs ofs 0 1meg
 
 .control

@@ -13,14 +13,14 @@ xnplus first vbg ntail vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14.5 ad=4.06 as=4
 xnminus diode fb ntail vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 203 um2 for offset
 
 * pmos pair folded into the load
-xfold_plus fold_plus fold_plus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfold_plus_copy cas_diode fold_plus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfold_minus fold_minus fold_minus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfold_minus_copy cas_first fold_minus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfold_plus fold_plus fold_plus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 ua fold diode, long for matching
+xfold_plus_copy cas_diode fold_plus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy, drain held at 0.28 v by xcas_diode
+xfold_minus fold_minus fold_minus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 ua fold diode, long for matching
+xfold_minus_copy cas_first fold_minus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy, drain held at 0.28 v by xcas_first
 
 * fold cascodes
-xcas_first first cas_gate cas_first vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcas_diode diode cas_gate cas_diode vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_first first cas_gate cas_first vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short, vdsat 0.05 v
+xcas_diode diode cas_gate cas_diode vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short, vdsat 0.05 v
 xcas_source cas_gate vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.5 ua
 xcas_bias cas_gate cas_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the copies near 0.3 v
 
@@ -28,10 +28,10 @@ xcas_bias cas_gate cas_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29
 * first sits up to 0.3 v above diode because the drive runs at a quarter of
 * the load's current density. the cascodes keep that difference from becoming
 * a systematic offset, which otherwise drifts 0.2 mv over temperature
-xload_diode load_diode diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xload_first load_first diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xload_cas_diode diode vbp load_diode load_diode sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xload_cas_first first vbp load_first load_first sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xload_diode load_diode diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2 ua, long for matching
+xload_first load_first diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2 ua, long for matching
+xload_cas_diode diode vbp load_diode load_diode sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ short, vdsat 0.07 v
+xload_cas_first first vbp load_first load_first sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ short, vdsat 0.07 v
 
 * output stage
 * the pmos drive is the only path that raises vref, and it conducts only
@@ -55,7 +55,7 @@ xcomp2 vref miller vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.
 xcomp3 vref miller vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1 pf
 xcomp4 vref miller vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1 pf
 xcomp5 vref miller vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1 pf
-xnulling miller vss first first sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnulling miller vss first first sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nulling resistor, about 50 kohm at tt
 
 * supply feedthrough cancellation
 * first follows vdd, so the miller capacitors draw a current at the supply
@@ -73,15 +73,15 @@ xsupply5 cas_first vdd cas_first cas_first sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2
 * a supply ramp with pd low. it then turns the drive off, holds first at vdd
 * and vref at vss. on a 1 us ramp the miller capacitors would otherwise hold
 * first near vref and turn the drive fully on. sense falls once vbn is up
-xinv_p en enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_n en enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p en enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic, smallest 5 v device
+xinv_n en enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic, smallest 5 v device
 xsense_pd sense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast response to pd
 xsense_cap vdd sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lifts sense with a fast supply ramp
 xsense_vbn sense vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ releases sense once vbn is up
 xclamp_cancel cas_first sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drains what a supply ramp couples in
-xready_p ready sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xready_n ready sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamp_first first ready vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_p ready sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic, smallest 5 v device
+xready_n ready sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic, smallest 5 v device
+xclamp_first first ready vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, holds first at vdd in power-down
 xclamp_vref vref sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ discharges 10 pf in well under 1 us
 
 * wire estimates

@@ -2,45 +2,45 @@
 
 * pnp pair, 1 : 8 units
 * eight separate instances, so that each draws its own mismatch
-xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit at 1 uA
+xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
+xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units, each its own mismatch draw
 
 * pnp sources, 8 : 1 units of 0.125 uA
 * unit: three W=9 L=16 in series, 0.2 V overdrive, 432 um2 for a 0.6 % unit sigma
-xs1a1 s1a1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1a2 s1a2 vbp s1a1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1a3 e1 vbp s1a2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1b1 s1b1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1b2 s1b2 vbp s1b1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1b3 e1 vbp s1b2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1c1 s1c1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1c2 s1c2 vbp s1c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1c3 e1 vbp s1c2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1d1 s1d1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1d2 s1d2 vbp s1d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1d3 e1 vbp s1d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1e1 s1e1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1e2 s1e2 vbp s1e1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1e3 e1 vbp s1e2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1f1 s1f1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1f2 s1f2 vbp s1f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1f3 e1 vbp s1f2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1g1 s1g1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1g2 s1g2 vbp s1g1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1g3 e1 vbp s1g2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1h1 s1h1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1h2 s1h2 vbp s1h1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs1h3 e1 vbp s1h2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs21 s21 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs22 s22 vbp s21 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xs23 e2 vbp s22 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xs1a1 s1a1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1a2 s1a2 vbp s1a1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1a3 e1 vbp s1a2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1b1 s1b1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1b2 s1b2 vbp s1b1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1b3 e1 vbp s1b2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1c1 s1c1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1c2 s1c2 vbp s1c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1c3 e1 vbp s1c2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1d1 s1d1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1d2 s1d2 vbp s1d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1d3 e1 vbp s1d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1e1 s1e1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1e2 s1e2 vbp s1e1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1e3 e1 vbp s1e2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1f1 s1f1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1f2 s1f2 vbp s1f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1f3 e1 vbp s1f2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1g1 s1g1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1g2 s1g2 vbp s1g1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1g3 e1 vbp s1g2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1h1 s1h1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1h2 s1h2 vbp s1h1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs1h3 e1 vbp s1h2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, eight feed e1
+xs21 s21 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, the one that feeds e2
+xs22 s22 vbp s21 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, the one that feeds e2
+xs23 e2 vbp s22 vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of a 0.125 uA unit, the one that feeds e2
 
 * tails, k = 2 from repeated 2 uA units on their own gate line
 * vbt runs the units near 0.1 V overdrive, which pair 2's tail needs at cold (3.0 V, sf, -40 C)
@@ -73,56 +73,56 @@ xk2 s2 vbc t2u vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.
 xkr r vbc ru vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ three times xk1 for 6 uA
 
 * pair 1, wells on the common source
-* wider than the square law asks, to lower V1 and with it pair 2's overdrive; 1120 um2 a device
-xm1a la e2 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=58.0 l=16 ad=16.82 as=16.82 pd=116.58 ps=116.58
-xm1b lb e1 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=58.0 l=16 ad=16.82 as=16.82 pd=116.58 ps=116.58
+* wider than the square law asks, to lower V1 and with it pair 2's overdrive; 928 um2 a device
+xm1a la e2 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=58.0 l=16 ad=16.82 as=16.82 pd=116.58 ps=116.58 $ 928 um2, wide for a low V1
+xm1b lb e1 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=58.0 l=16 ad=16.82 as=16.82 pd=116.58 ps=116.58 $ 928 um2, wide for a low V1
 
 * pair 2, wells on the common source
 * w/l 0.27 sets the realised G with pair 1; longer than one bin, so two in series
-xm2a1 m2a vbg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2a2 fold vbg m2a s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b1 m2b e1 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b2 err e1 m2b s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a1 m2a vbg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of an 8/30 stack, w/l 0.27
+xm2a2 fold vbg m2a s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of an 8/30 stack, w/l 0.27
+xm2b1 m2b e1 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of an 8/30 stack, w/l 0.27
+xm2b2 err e1 m2b s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of an 8/30 stack, w/l 0.27
 
 * pair 1 loads
 * unit: three W=22 L=20 in series, 0.25 V overdrive at 1 uA, 1320 um2 for a 0.25 % ratio sigma
-xla1 la1 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xla2 la2 la la1 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xla3 la la la2 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xlb1 lb1 lb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xlb2 lb2 lb lb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xlb3 lb lb lb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xla1 la1 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a load unit, 1320 um2 a unit
+xla2 la2 la la1 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a load unit, 1320 um2 a unit
+xla3 la la la2 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a load unit, 1320 um2 a unit
+xlb1 lb1 lb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a load unit, 1320 um2 a unit
+xlb2 lb2 lb lb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a load unit, 1320 um2 a unit
+xlb3 lb lb lb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a load unit, 1320 um2 a unit
 
 * m mirror, m = k = 2 load units a side
-xma11 ma11 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xma12 ma12 la ma11 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xma13 err la ma12 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xma21 ma21 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xma22 ma22 la ma21 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xma23 err la ma22 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb11 mb11 lb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb12 mb12 lb mb11 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb13 fold lb mb12 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb21 mb21 lb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb22 mb22 lb mb21 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb23 fold lb mb22 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xma11 ma11 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xma12 ma12 la ma11 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xma13 err la ma12 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xma21 ma21 la vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xma22 ma22 la ma21 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xma23 err la ma22 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xmb11 mb11 lb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xmb12 mb12 lb mb11 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xmb13 fold lb mb12 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xmb21 mb21 lb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xmb22 mb22 lb mb21 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
+xmb23 fold lb mb22 vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ a third of a copied load unit, m = 2
 
 * folding sources, 2 uA into each side of the summing pair
 * two series pairs of 2 uA units, 3072 um2 a side for a 0.23 % sigma
-xcf1 cf1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xcf2 fold vbp cf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xcf3 cf3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xcf4 fold vbp cf3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xce1 ce1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xce2 err vbp ce1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xce3 ce3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xce4 err vbp ce3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xcf1 cf1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xcf2 fold vbp cf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xcf3 cf3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xcf4 fold vbp cf3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xce1 ce1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xce2 err vbp ce1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xce3 ce3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
+xce4 err vbp ce3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of a 1 uA series pair, 48/32 against xmbias 48/16 at 2 uA
 
 * folding mirror, 330 um2 a device: its pole must sit well above the loop's crossover
-xfd1 fd1 fold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xfd2 fold fold fd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xfo1 fo1 fold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xfo2 err fold fo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xfd1 fd1 fold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ half of a 330 um2 stack, 1:1 mirror
+xfd2 fold fold fd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ half of a 330 um2 stack, 1:1 mirror
+xfo1 fo1 fold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ half of a 330 um2 stack, 1:1 mirror
+xfo2 err fold fo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ half of a 330 um2 stack, 1:1 mirror
 
 * load-node assist
 * matched 0.6 uA into both load nodes, always on. it cancels at the summing
@@ -148,7 +148,7 @@ xeq la det lb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * power-down discharge of the load nodes
 * a PD pulse shorter than their decay would otherwise leave them charged, and
 * the detector would let the core restart without the short
-xpla la enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplb lb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpla la enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, discharges the load node in power-down
+xplb lb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, discharges the load node in power-down
 
 .ends sisgap_core

@@ -148,6 +148,13 @@ the project's own rows read, were printed outside the gate, where a dead
 circuit could pass them. Every figure that a row reads now stands behind its
 deck's gate, which also requires the unity crossing and both noise terms.
 
+**Block and record benches without a gate.** The pnp, pairs, ratios and
+2.7 V hold decks printed their figures whatever the circuit did, so a dead
+core or bias gave numbers that looked like results. The ratios and realised
+gain were also divided out before any check, and a flat read-out aborted the
+deck. Each now checks its emitters, vbg or branch currents at every temperature
+(the hold deck its bias current) and divides only behind that gate.
+
 **Loop gain read at 10 Hz.** The loop decks' dc_gain_db was the first point of
 a sweep from 10 Hz, 20 dB under the real value. The sweeps start at 0.01 Hz.
 
@@ -473,8 +480,11 @@ load nodes, which sets the ramp time. The case is listed as unmet. fs at -40 C
 gives 71.4 ppm/C, inside the limit and above the 60 ppm/C target.
 
 **Wake-up with pair 1 offset by 3 sigma** (`make offset`, slow corner,
-schematic, +-1.5 mV on xm1a): VREF 1.1905 and 1.1781 V against 1.1844 V
-without offset, wake-up 11.2 us both, peaks 0.04 % above final.
+schematic, +-1.7 mV on xm1a, 3 sigma of a W=58 L=16 pair): VREF 1.1914 and
+1.1773 V against 1.1844 V without offset, wake-up 11.2 us both, peaks 0.04 %
+above final. The deck first still carried pair 1's earlier W=70 in its
+threshold term and its 1.5 mV step, which is 2.7 sigma for W=58. Both now
+follow the drawn width.
 
 **Supply held at 2.7 V** (`make hold`, schematic): below the stack that pair
 2 needs (about 2.85 V at -40 C) the tail reference loses its drain headroom,

@@ -66,7 +66,7 @@ sign-off run of this revision, with the core drawn and extracted
      - serious
      - matched assist current into both load nodes, and the load nodes shorted until pair 1's current arrives
      - wakeup row at five corners; 3-sigma offset wake-up outside CI
-     - held: 12.3 us worst; offset run 15.2 to 15.3 us at slow on the schematic
+     - held: 12.3 us worst; offset run 11.2 us at slow on the schematic
    * - R9
      - the bias current follows VDD through an uncascoded mirror
      - serious
@@ -76,8 +76,8 @@ sign-off run of this revision, with the core drawn and extracted
    * - R10
      - a dead or stuck circuit passes rows
      - serious
-     - every bench gates its figure on VREF, bias current and the start-up leg
-     - planted fault: the start-up leg left on must fail vref_typical
+     - every bench gates its figures on the operating point it needs (VREF, bias current and start-up leg for the macro's rows, the emitters for the core alone, emitters, vbg or branch currents for the block and record benches)
+     - planted fault: the start-up leg left on must fail vref_typical, and gate tests on dead fakes for every deck except wakeup_offset and bias_rtc, whose gates repeat those of the wakeup and bias decks and have no tests of their own
      - held
    * - R11
      - no balance point on a slow supply ramp, pair 2's tail starving first

@@ -188,7 +188,7 @@ def compose(title, body, params):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def run_text(deck, top=None):
+def run_text(deck, top=None, cell="sisgap"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     with tempfile.TemporaryDirectory(prefix="sisgap_") as folder:
@@ -196,7 +196,7 @@ def run_text(deck, top=None):
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "cells").mkdir()
         if top:
-            shutil.copy(CASES / f"{top}.spice", folder / "cells" / "sisgap.spice")
+            shutil.copy(CASES / f"{top}.spice", folder / "cells" / f"{cell}.spice")
         (folder / "run.sp").write_text(deck)
 
         # HOME too, so that no .spiceinit of the user is read
@@ -209,11 +209,11 @@ def run_text(deck, top=None):
     return Run(done.returncode, done.stdout, done.stderr)
 
 
-def simulate(bench, top=None, blocks=(), bias="bias", temperature=None, **params):
+def simulate(bench, top=None, blocks=(), bias="bias", temperature=None, cell="sisgap", **params):
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     options = {"bias": bias, "blocks": blocks, "temperature": temperature}
-    return run_text(compose(lines[0], body, BASE | params | options), top)
+    return run_text(compose(lines[0], body, BASE | params | options), top, cell)
 
 
 # one kit device alone at set terminal voltages, on the fake models, source and bulk tied
@@ -568,6 +568,22 @@ def test_startup_peak_window(case, ramp, supply):
     run = simulate("startup", "startup", **params)
     assert run["vref_peak_v"] == pytest.approx(peak, abs=1e-5)
     assert run["overshoot_pct"] == pytest.approx((peak / BASE["vref_nominal"] - 1) * 100, abs=1e-3)
+
+
+# held at 2.7 V the fake settles to its share of the supply, and a dead bias
+# leaves only the bias figure
+def test_startup_hold():
+    run = simulate("startup_hold", "startup", **STARTUP)
+    assert run["ibias_ua"] == pytest.approx(BASE["bias_current"] * 1e6, rel=1e-3)
+    assert run["vref_end_v"] == pytest.approx(BASE["vref_nominal"] * 2.7 / 3.3, abs=1e-4)
+    assert run["vref_peak_v"] == pytest.approx(run["vref_end_v"], abs=1e-4)
+    assert not run.gated
+
+
+def test_startup_hold_gate():
+    run = simulate("startup_hold", "startup", **(STARTUP | {"bias_current": 0.5e-6}))
+    assert run["ibias_ua"] == pytest.approx(0.5, rel=1e-3) and run.gated
+    assert "vref_end_v" not in run and "vref_peak_v" not in run
 
 
 def test_startup_gate():
@@ -942,6 +958,81 @@ def test_pairs():
     assert run["pair2_input_v"] == pytest.approx(gain * dvbe, rel=1e-5)
 
 
+# a dead core leaves both emitters at vss, a railed one lifts them, and a
+# collapsed delta vbe or a runaway vbg is no pair to read
+DEAD_EMITTERS = {
+    "emitters_at_vss": {"pair_e1": 0.0, "pair_e2": 0.0, "e1_slope": 0, "e1_curve": 0, "dvbe_slope": 0},
+    "emitters_railed": {"pair_e1": 3.2, "pair_e2": 3.15, "e1_slope": 0, "e1_curve": 0, "dvbe_slope": 0},
+    "no_delta_vbe": {"pair_e2": 0.65},
+}
+
+
+@pytest.mark.parametrize("case", DEAD_EMITTERS)
+def test_pnp_gate(case):
+    run = simulate("pnp", "emitters", **(EMITTERS | DEAD_EMITTERS[case]))
+    run.check()
+    assert run.gated and "g_zero_tc" not in run and "vbe1_v" not in run
+
+
+@pytest.mark.parametrize("case", [*DEAD_EMITTERS, "vbg_runaway"])
+def test_pairs_gate(case):
+    params = EMITTERS | DEAD_EMITTERS.get(case, {"pair_gain": 30})
+    run = simulate("pairs", "emitters", **params)
+    run.check()
+    assert run.gated and "g" not in run and "g_drift_pct" not in run
+
+
+# core alone: delta vbe against vt ln 64 at 27 C
+def test_core_dvbe():
+    ideal = BOLTZMANN / 1.602176634e-19 * (27 + KELVIN) * math.log(64)
+    run = simulate("core_dvbe", "emitter_core", cell="sisgap_core", temperature=27,
+                   pair_e1=0.65, pair_e2=0.65 - 1.02 * ideal)
+    assert run["dvbe_mv"] == pytest.approx(1.02 * ideal * 1e3, rel=1e-5)
+    assert run["dvbe_ideal_mv"] == pytest.approx(ideal * 1e3, rel=1e-4)
+    assert run["dvbe_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert not run.gated
+
+
+@pytest.mark.parametrize("e1, e2", [(0.0, 0.0), (0.65, 1.2), (3.3, 3.2)], ids=["dead", "e2_high", "railed"])
+def test_core_dvbe_gate(e1, e2):
+    run = simulate("core_dvbe", "emitter_core", cell="sisgap_core", temperature=27, pair_e1=e1, pair_e2=e2)
+    run.check()
+    assert "ve1_v" in run and run.gated
+    assert "dvbe_error_pct" not in run and "dvbe_mv" not in run
+
+
+# bias law: the fake's current is linear in temperature, fitted here as the deck
+# fits it, a power of absolute temperature through 27 C
+def power_fit(currents):
+    lx = [math.log((celsius + KELVIN) / 300.15) for celsius in TEMPERATURES]
+    ly = [math.log(current) for current in currents]
+    mx, my = sum(lx) / len(lx), sum(ly) / len(ly)
+    alpha = sum((x - mx) * (y - my) for x, y in zip(lx, ly)) / sum((x - mx) ** 2 for x in lx)
+    return alpha, math.exp(my - alpha * mx)
+
+
+@pytest.mark.parametrize("tc", [2e-3, -1e-3])
+def test_bias_law(tc):
+    currents = [BASE["bias_current"] * (1 + tc * (celsius - 27)) for celsius in TEMPERATURES]
+    alpha, i27 = power_fit(currents)
+    run = simulate("bias", "emitters", **(EMITTERS | {"bias_tc": tc}))
+    assert run["alpha"] == pytest.approx(alpha, rel=1e-3)
+    assert run["i27_ua"] == pytest.approx(i27 * 1e6, rel=1e-4)
+    assert run["ibias_min_ua"] == pytest.approx(min(currents) * 1e6, rel=1e-4)
+    assert not run.gated
+
+
+BIAS_GATES = {"low": {"bias_current": 1e-6}, "high": {"bias_current": 3.5e-6}, "start_on": {"start_current": 30e-9}}
+
+
+@pytest.mark.parametrize("case", BIAS_GATES)
+def test_bias_gate(case):
+    run = simulate("bias", "emitters", **(EMITTERS | BIAS_GATES[case]))
+    run.check()
+    assert "ibias_min_ua" in run and run.gated
+    assert "alpha" not in run and "i27_ua" not in run
+
+
 # current ratios
 
 def test_ratios():
@@ -957,6 +1048,14 @@ def test_ratios():
     assert run["m_off_side"] == pytest.approx(values["m_off"], rel=1e-4)
     assert run["m_spread_pct"] == pytest.approx((max(m_on) - min(m_on)) / m_on[13] * 100, rel=1e-3)
     assert run["pnp_source_unit_ratio"] == pytest.approx(values["pnp_ratio"], rel=1e-4)
+
+
+# no unit current, or one far above the bias
+@pytest.mark.parametrize("unit", [0, 10e-6], ids=["dead", "runaway"])
+def test_ratios_gate(unit):
+    run = simulate("ratios", "ratios", **(RATIOS | {"ratio_unit": unit}))
+    run.check()
+    assert run.gated and "k" not in run and "it1_ua" not in run
 
 
 # tempco with the resistor coefficient restored

@@ -14,4 +14,7 @@ bfollow follow VSS v = {vref_nominal} * (v(up) + {start_step} * (v(up) - v(lag))
 bglitch glitch VSS v = {glitch_level} * min(max((v(VDD) - {glitch_from}) / 0.02, 0), 1)
 + * min(max(({glitch_to} - v(VDD)) / 0.02, 0), 1)
 bvref VREF VSS v = max(v(follow), v(glitch))
+
+* the buffer's input, here equal to vref
+evbg vbg VSS VREF VSS 1
 .ends sisgap

@@ -75,7 +75,8 @@ stretch miss is listed with its reason in `signoff/pending`, which CI prints;
 among them, the fs crossing at 85 C, where pair 1's drain margin falls to
 0.04 V.
 
-Runs outside CI, recorded in doc/design_notes.rst with their figures: 200
+Runs outside CI, recorded with their figures in the design notes, section
+"Runs outside CI": 200
 mismatch samples (`make mismatch`, sigma 5.37 mV on the schematic), each
 block's benches at ten crossings of process, supply, temperature and resistor
 (`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`) and
@@ -90,9 +91,10 @@ the supply held at 2.7 V (`make hold`).
 | PD | input | 3.3 V CMOS, VIH 0.7 VDD, VIL 0.3 VDD | high powers the macro down |
 | VREF | output | about 1.18 V, 0 V in power-down | reference, 10 pF load |
 
-The PD input trips near 0.43 VDD and draws at most 35 nA with PD at VIH. VREF
+The PD input trips at 0.44 VDD at tt (a dc sweep of PD on the bias
+schematic, run once outside CI) and draws at most 35 nA with PD at VIH. VREF
 is valid only inside the supply range: held at 2.7 V the core has no balance
-point and VREF rises to about 2.4 V. The buffer cell has its inverting input as
+point and VREF rises to about 2.4 V (`make hold`, schematic, cold corner). The buffer cell has its inverting input as
 a port of its own (fb), tied to VREF in the top cell, so that a bench can break
 the buffer's loop.
 
