@@ -155,6 +155,11 @@ gain were also divided out before any check, and a flat read-out aborted the
 deck. Each now checks its emitters, vbg or branch currents at every temperature
 (the hold deck its bias current) and divides only behind that gate.
 
+**Planted fault that no longer applied.** Adding size reasons to the bias
+cell changed the context lines of the start-up fault's patch, and the faults
+check then failed with a rejected hunk. The patch was made again from the
+current cell, with the same one-line change.
+
 **Loop gain read at 10 Hz.** The loop decks' dc_gain_db was the first point of
 a sweep from 10 Hz, 20 dB under the real value. The sweeps start at 0.01 Hz.
 
