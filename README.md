@@ -118,9 +118,9 @@ below:
     make test     # the bench tests, the core's layout, then both sign-off runs
 
 `.ci/run` installs what the project uses and calls `make test`. On a fresh
-clone with 8 cores and an empty HOME it took 3 min 9 s; the macro's sign-off
-spends 151 s on its rows and the core's about 25 s on DRC, LVS, extraction and
-its row. `make blocks` runs the block benches (pnp pair, realised gain, bias
+clone with 8 cores and an empty HOME it took 3 min 30 s; the macro's sign-off
+spends 175 s on its rows and the core's about 20 s on DRC, LVS, extraction,
+its row and its planted fault. `make blocks` runs the block benches (pnp pair, realised gain, bias
 law in both resistor modes) at every corner, and `make records` the runs
 recorded outside CI.
 
