@@ -14,6 +14,8 @@ iinject 0 vbgin dc 0 ac 0
 .nodeset v(vbn)=1.05 v(xbias.core_n)=0.79 v(xbias.core_p)={vdd-1.2} v(xbias.cas_n)=1.8 v(xbias.tail)=0.075
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vbg) v(vbgin) i(vprobe) v(vref) @m.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let vref_op = v(vref)
@@ -50,6 +52,7 @@ end
 if ok > 0
   echo "ugf_khz = $&ugf_khz"
   echo "pm_deg = $&pm"
+  wrdata core_loop.dat loopdb loopdeg
 else
   echo "gate: vref, bias current or start-up leg out of band, or no unity crossing, no figure"
 end

@@ -11,7 +11,9 @@ vmark mark 0 {pulse}
 rmark mark 0 1meg
 
 .control
-save v(vref) v(xdut.vbg) v(mark) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(pd) v(xdut.vbg) v(mark) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let width = v(mark)
 let tstop = 40e-6 + width + 40e-6
@@ -30,7 +32,6 @@ echo "istart_na = $&istart_na"
 meas tran vbefore find v(vref) at=39.9u
 meas tran peak max v(vref) from=40u to=$&op1.tstop
 meas tran vbg_peak max v(xdut.vbg) from=40u to=$&op1.tstop
-let overshoot = (peak / vfinal - 1) * 100
 let drift = abs(v(vref)[last] - v(vref)[last - 500]) / vfinal * 100
 echo "vref_before_v = $&vbefore"
 echo "vref_peak_v = $&peak"
@@ -41,7 +42,7 @@ if vfinal ge 1.15 and vfinal le 1.27 and abs(vbefore / vfinal - 1) le 0.005 and 
   let ok = 1
 end
 if ok > 0
-  echo "overshoot_pct = $&overshoot"
+  wrdata pdpulse.dat v(vref) v(pd)
 else
   echo "gate: vref unsettled before or after the pulse, bias current or start-up leg out of band, no figure"
 end

@@ -10,6 +10,8 @@ cload vref 0 10p
 .nodeset v(xdut.vbn)=1.05 v(xdut.xbias.core_n)=0.79 v(xdut.xbias.core_p)={vdd-1.2} v(xdut.xbias.cas_n)=1.8 v(xdut.xbias.tail)=0.075
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(vdd) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let vref_op = v(vref)
@@ -20,9 +22,8 @@ echo "vref_v = $&vref_op"
 echo "ibias_ua = $&ibias_ua"
 echo "istart_na = $&istart_na"
 
-ac lin 1 1k 1k
+ac dec 20 10 10meg
 let gain = abs(v(vref))
-let rejection = -20 * log10(gain)
 
 * bias current 0.3 V away, toward the middle of the 3.0 to 3.6 V range
 let vother = op1.vsupply - 0.3
@@ -39,8 +40,9 @@ if op1.vref_op ge 1.15 and op1.vref_op le 1.27 and op1.ibias_ua ge 1.2 and op1.i
   let ok = 1
 end
 if ok > 0
-  echo "psrr_db = $&ac1.rejection"
   echo "ibias_line_pct_per_v = $&line"
+  setplot ac1
+  wrdata psrr.dat gain
 else
   echo "gate: vref, bias current or start-up leg out of band, no figure"
 end

@@ -13,7 +13,9 @@ vlow lowend 0 {ramp * 3.0 / vdd}
 rlow lowend 0 1meg
 
 .control
-save v(vref) v(rampend) v(lowend) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vdd) v(rampend) v(lowend) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let tramp = v(rampend)
 let tlow = v(lowend)
@@ -30,17 +32,8 @@ echo "vref_v = $&vfinal"
 echo "ibias_ua = $&ibias_ua"
 echo "istart_na = $&istart_na"
 
-let outside = abs(v(vref) - vfinal) gt 0.005 * vfinal
-let index = vector(length(time))
-let lastout = vecmax(outside * index)
-let tsettle = (time[lastout + 1] - op1.tramp) * 1e6
-if tsettle < 0
-  let tsettle = 0
-end
-
 * the whole run counts: the peak from the time vdd passes 3.0 V
 meas tran peak max v(vref) from=$&op1.tlow to=$&op1.tstop
-let overshoot = (peak / vfinal - 1) * 100
 echo "vref_peak_v = $&peak"
 
 let ok = 0
@@ -48,8 +41,7 @@ if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and
   let ok = 1
 end
 if ok > 0
-  echo "t_settle_us = $&tsettle"
-  echo "overshoot_pct = $&overshoot"
+  wrdata startup.dat v(vref) v(vdd)
 else
   echo "gate: vref, bias current or start-up leg out of band, no figure"
 end

@@ -18,6 +18,8 @@ xpt2 pt2 xdut.vbt prail prail sky130_fd_pr__pfet_g5v0d10v5 w=160 l=16 ad=46.4 as
 .control
 * at the default reltol the core loop lands up to 1 mV apart between neighbouring points
 option reltol=1e-5
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(xdut.vbg) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xpt2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xpt2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 dc temp -40 85 5
@@ -27,8 +29,6 @@ let ibias_ua = abs(@m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
 let istart_na = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
-let vmean = mean(v(vref))
-let tc = (vmax - vmin) / vmean / 125 * 1e6
 let vref_25c = v(vref)[13]
 let ibias_25c = ibias_ua[13]
 echo "points = $&points"
@@ -54,7 +54,7 @@ if points ge 26 and vmin ge 1.15 and vmax le 1.27 and vecmin(ibias_ua) ge 1.2 an
   let ok = 1
 end
 if ok > 0
-  echo "tc_ppm = $&tc"
+  wrdata tempco.dat v(vref)
   echo "tail_margin_min_v = $&margin_min"
 else
   echo "gate: missing point, vref, bias current, start-up leg, step or buffer gap out of band, no figure"

@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure
+
 SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
 
 
@@ -57,6 +60,11 @@ def main() -> int:
     for line in result.stdout.splitlines():
         if re.match(r"^\w+ = \S+$", line.strip()) or line.startswith("gate:"):
             print(line.strip())
+
+    # figures of the vector file that the deck wrote, for decks that write one
+    bench = Path(name).stem
+    if bench in measure.BENCHES:
+        return measure.report(bench, run)
     return 0
 
 

@@ -13,6 +13,8 @@ vsheet sheet 0 1
 .control
 * at the default reltol the core loop lands up to 1 mV apart between neighbouring points
 option reltol=1e-5
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(xdut.vbg) i(vsheet) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let sheet = 1 / abs(i(vsheet))
@@ -47,8 +49,6 @@ setplot const
 
 let vmax = vecmax(vref_t)
 let vmin = vecmin(vref_t)
-let vmean = mean(vref_t)
-let tc = (vmax - vmin) / vmean / 125 * 1e6
 let vref_25c = vref_t[13]
 let ibias_cold = ibias_t[0]
 let ibias_hot = ibias_t[25]
@@ -69,7 +69,8 @@ if vmin ge 1.15 and vmax le 1.27 and vecmin(ibias_t) ge 1.2 and vecmax(ibias_t) 
   let ok = 1
 end
 if ok > 0
-  echo "tc_ppm = $&tc"
+  setscale temps
+  wrdata tempco_rtc.dat vref_t
 else
   echo "gate: vref, bias current, start-up leg, step or buffer gap out of band, no figure"
 end

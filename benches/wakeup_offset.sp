@@ -13,7 +13,9 @@ vofs ofs 0 {sw_vth0_sky130_fd_pr__pfet_g5v0d10v5 * (0.011 * 8 / 16 + 0.989) * (-
 rofs ofs 0 1meg
 
 .control
-save v(vref) v(xdut.vbg) v(ofs) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(pd) v(xdut.vbg) v(ofs) @m.xdut.xbias.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_g5v0d10v5[id]
 * offset on the on-side device, added to the corner's own threshold shift
 op
 let shift = v(ofs)
@@ -30,11 +32,7 @@ echo "vref_v = $&vfinal"
 echo "ibias_ua = $&ibias_ua"
 echo "istart_na = $&istart_na"
 
-* last sample outside the 0.5 % band, counted from the 50 % point of the pd edge
-let outside = abs(v(vref) - vfinal) gt 0.005 * vfinal
-let index = vector(length(time))
-let lastout = vecmax(outside * index)
-let twake = (time[lastout + 1] - 5.005e-6) * 1e6
+* drift over the last 5 us, and vref just before the pd edge
 let drift = abs(v(vref)[last] - v(vref)[last - 500]) / vfinal * 100
 let vedge = v(vref)[500]
 
@@ -42,7 +40,6 @@ let vedge = v(vref)[500]
 let peak = vecmax(v(vref))
 let vbg_peak = vecmax(v(xdut.vbg))
 echo "vbg_peak_v = $&vbg_peak"
-let overshoot = (peak / vfinal - 1) * 100
 echo "vref_peak_v = $&peak"
 
 let ok = 0
@@ -50,8 +47,7 @@ if vfinal ge 1.15 and vfinal le 1.27 and ibias_ua ge 1.2 and ibias_ua le 3.2 and
   let ok = 1
 end
 if ok > 0
-  echo "t_wake_us = $&twake"
-  echo "overshoot_pct = $&overshoot"
+  wrdata wakeup.dat v(vref) v(pd)
 else
   echo "gate: vref not off at the edge or unsettled, bias current or start-up leg out of band, no figure"
 end

@@ -182,6 +182,12 @@ catches any point that still lands wrong.
 0.3 V above the corner's supply, 3.9 V at the fast corner, which read 1.4 %/V.
 The step now goes toward the middle of 3.0 to 3.6 V.
 
+**Overshoot from a rounded peak.** ngspice keeps a meas result as it prints
+it, to seven digits, and the start-up and PD pulse decks divided that peak by
+the final VREF. Their overshoot was off by up to half a microvolt over VREF,
+0.00004 % (0.01059 % against 0.01062 % on the 1 us ramp at tt). The benches now write their waveforms to
+vector files, and model/measure.py takes the figures from the full samples.
+
 Bias law for silicon
 --------------------
 

@@ -69,8 +69,8 @@ lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
 | pnp delta VBE against VT ln 64, core alone (signoff/sisgap_core.toml) | 3 % | 1.31 % | 1.47 %, slow | extracted core |
 | Core area (reported only) | | 74,258 um2 (261.2 x 284.4 um) | | layout |
 
-The model row and the model, its fitting flow, the measurement code and the
-datasheet are not built yet. Every unmet row, every part not built and every
+The model row and the model, its fitting flow and the datasheet are not built
+yet. Every unmet row, every part not built and every
 stretch miss is listed with its reason in `signoff/pending`, which CI prints;
 among them, the fs crossing at 85 C, where pair 1's drain margin falls to
 0.04 V.
@@ -81,6 +81,43 @@ mismatch samples (`make mismatch`, sigma 5.37 mV on the schematic), each
 block's benches at ten crossings of process, supply, temperature and resistor
 (`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`) and
 the supply held at 2.7 V (`make hold`).
+
+## Measurement
+
+The box tempco, settling, overshoot and PSRR figures of the tempco, tempco_rtc,
+PSRR, wake-up, PD pulse and start-up benches are computed by `model/measure.py`
+from the waveforms that each deck writes into its run folder. signoff runs it
+after the deck as the bench's post step (`python3 model/measure.py BENCH`, in
+`$SIGNOFF_DIR`), and tempco_rtc.py calls it directly. It needs only the Python
+standard library, so the model flow and the datasheet can import it. A deck
+writes its vector file only when its own gate passes. A refused gate leaves a
+`gate:` line in run.log, the script then prints nothing, and the row fails for
+want of its figure. A missing or damaged file, or a VREF still outside its band
+at the second-to-last sample, is an error: the script exits with 1 and the
+bench fails.
+
+| Figure | Definition |
+|---|---|
+| tc_ppm | box method, (max - min) / mean / (Tmax - Tmin) of VREF over -40 to 85 C in 5 C steps, in ppm/C |
+| t_wake_us | from the 50 % point of the PD falling edge at the pin to the first sample after the last one outside 0.5 % of the final VREF (10 ns grid) |
+| t_settle_us | as t_wake_us, from the end of the supply ramp (grid of 1/20000 of the run), and 0 when VREF is settled before it |
+| overshoot_pct | peak of VREF above its final value, in % of that value, over the whole wake-up, from the 50 % point of the rising PD edge after a PD pulse, and from VDD passing 3.0 V on a supply ramp |
+| psrr_db | -20 log10 of VREF's response per volt on VDD, interpolated at 1 kHz against log frequency (10 Hz to 10 MHz, 20 points a decade) |
+
+The final value is the last sample of the run. The vector files are written by
+ngspice's wrdata with one scale column and the vector names in the first line,
+and are read by column position.
+
+| File | Bench | Column 1 | Further columns |
+|---|---|---|---|
+| tempco.dat | tempco | temperature (C) | VREF (V) |
+| tempco_rtc.dat | tempco_rtc | temperature (C) | VREF (V) |
+| wakeup.dat | wakeup, wakeup_offset | time (s) | VREF (V), PD (V) |
+| pdpulse.dat | pdpulse | time (s) | VREF (V), PD (V) |
+| startup.dat | startup | time (s) | VREF (V), VDD (V) |
+| psrr.dat | psrr | frequency (Hz) | VREF per volt on VDD (V/V) |
+| core_loop.dat | core_loop | frequency (Hz) | loop gain (dB), loop phase (degrees) |
+| buffer_loop.dat | buffer_loop | frequency (Hz) | loop gain (dB), loop phase (degrees) |
 
 ## Ports
 
@@ -139,7 +176,8 @@ pending list.
 | cells/ | one hand-written subcircuit a block: sisgap_bias, sisgap_core, sisgap_gain, sisgap_buffer, and the top sisgap |
 | layout/ | the core's drawing script and the script that renders its picture |
 | benches/ | ngspice decks, one for each figure; tempco_rtc.py restores the resistor coefficient |
+| model/ | measure.py, the figures computed from the benches' vector files |
 | signoff/ | the locked limits, the macro's and the core's configurations, and the pending list |
 | records/ | the configuration of the runs recorded outside CI |
-| tests/ | bench tests with fake designs in tests/cases, and planted faults in tests/faults |
+| tests/ | bench tests with fake designs in tests/cases, measurement tests with vector files in tests/cases/vectors, and planted faults in tests/faults |
 | doc/ | design review table, design notes and the layout picture |
