@@ -6,7 +6,7 @@ VENV := build/venv
 TYPICAL := dc tempco psrr wakeup supply
 BLOCKS := pnp pairs bias bias_rtc
 
-.PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch core clean
+.PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch core datasheet-data plots clean
 
 all: typical
 
@@ -55,6 +55,44 @@ build/gds/sisgap_core.gds: layout/sisgap_core.py
 
 doc/sisgap_core_layout.png: build/gds/sisgap_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/gds/sisgap_core.gds $@
+
+# datasheet plots: one run a curve, its vector file, printed figures and values kept in build/datasheet
+DATASHEET := build/datasheet
+PLOTS_VENV := build/plots-venv
+DATASHEET_RUNS := $(foreach corner,tt slow fast hot cold,tempco:$(corner) tempco_rtc:$(corner)) \
+  wakeup:tt wakeup:slow psrr:tt core_loop:tt buffer_loop:tt
+DATASHEET_SOURCES := $(CONFIG) signoff/sisgap.limits.toml $(wildcard cells/*.spice) benches/tempco_rtc.py \
+  $(foreach bench,tempco tempco_rtc wakeup psrr core_loop buffer_loop,benches/$(bench).sp)
+
+datasheet-data: $(DATASHEET)/runs.txt
+
+$(DATASHEET)/runs.txt: build/gds/sisgap_core.gds $(DATASHEET_SOURCES)
+	@mkdir -p $(DATASHEET)
+	@rm -f $@ $@.part
+	@for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%:*}; corner=$${run#*:}; \
+	  folder=build/signoff/sisgap.sim.$$bench/spec; \
+	  rm -f $(DATASHEET)/$$bench.$$corner.* $$folder/$$bench/$$corner/$$bench.dat $$folder/values.csv; \
+	  echo "$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 > $(DATASHEET)/$$bench.$$corner.txt \
+	    || { cat $(DATASHEET)/$$bench.$$corner.txt; echo "error: $$bench failed at $$corner" >&2; exit 1; }; \
+	  head -1 $(DATASHEET)/$$bench.$$corner.txt; \
+	  for file in $$folder/$$bench/$$corner/$$bench.dat $$folder/values.csv; do \
+	    [ -s $$file ] || { echo "error: $$file is missing, see $(DATASHEET)/$$bench.$$corner.txt" >&2; exit 1; }; \
+	  done; \
+	  cp -p $$folder/$$bench/$$corner/$$bench.dat $(DATASHEET)/$$bench.$$corner.dat; \
+	  cp -p $$folder/values.csv $(DATASHEET)/$$bench.$$corner.values.csv; \
+	  echo "$$bench $$corner" >> $@.part; \
+	done
+	@mv $@.part $@
+
+plots: datasheet-data $(PLOTS_VENV)/installed.txt
+	$(PLOTS_VENV)/bin/python doc/plots.py $(DATASHEET) doc
+
+$(PLOTS_VENV)/installed.txt:
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install -q matplotlib==3.11.2
+	$(PLOTS_VENV)/bin/pip freeze > $@
 
 test: pytest signoff
 

@@ -124,6 +124,18 @@ its row and its planted fault. `make blocks` runs the block benches (pnp pair, r
 law in both resistor modes) at every corner, and `make records` the runs
 recorded outside CI.
 
+`make plots` draws the datasheet's plots into doc/ with `doc/plots.py`:
+VREF over temperature at the five corners in both resistor modes, the wake-up
+at tt and slow, PSRR against frequency and the two loop gains at tt. Their
+data come from `make datasheet-data`, which runs those benches on the
+extracted core and keeps each run's vector file, printed figures and values in
+build/datasheet. The script reads the unity-gain frequency, phase margin,
+wake-up time, PSRR at 1 kHz and box tempco off the vector files and stops when
+one disagrees with the figure that its bench printed. It also stops on a
+missing or garbled file. matplotlib is installed from PyPI into
+build/plots-venv. Recording the data takes about 7 minutes, one simulation at a
+time.
+
 The project needs `signoff`, the machine's sign-off command, with ngspice,
 Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and a Python
 with KLayout's module in `$PYTHON_EXE` (`.ci/run` installs it from PyPI where
@@ -142,4 +154,4 @@ pending list.
 | signoff/ | the locked limits, the macro's and the core's configurations, and the pending list |
 | records/ | the configuration of the runs recorded outside CI |
 | tests/ | bench tests with fake designs in tests/cases, and planted faults in tests/faults |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | design review table, design notes, the layout picture, and the datasheet plots with the script that draws them |
