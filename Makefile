@@ -6,7 +6,7 @@ VENV := build/venv
 TYPICAL := dc tempco psrr wakeup supply
 BLOCKS := pnp pairs bias bias_rtc
 
-.PHONY: all typical blocks corners test pytest signoff records crossings offset hold mismatch core datasheet-data plots clean
+.PHONY: all typical blocks corners model model-records pd-trip test pytest signoff records crossings offset hold mismatch core datasheet-data plots clean
 
 all: typical
 
@@ -26,7 +26,7 @@ RECORDS := records/records.toml
 CROSSINGS := ss_hot ff_cold ff_rhigh_cold ff_rhigh_hot ss_rlow_cold ss_rlow_hot sf_hot sf_cold_high fs_cold fs_hot
 CROSSING_BENCHES := dc tempco psrr core_loop buffer_loop wakeup
 
-records: crossings offset hold mismatch
+records: crossings offset hold mismatch model-records pd-trip
 
 crossings:
 	@mkdir -p build/records
@@ -42,6 +42,16 @@ hold:
 	@mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) startup_hold --corner cold --samples 0 | tee build/records/hold.txt
 
+# on the fitted model: supply steps over 10 ms at tt, a PD toggle train at slow
+model-records: build/model/sisgap.osdi
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) model_steps --corner tt --samples 0 | tee build/records/model_steps.txt
+	$(SIGNOFF) sim $(RECORDS) model_pdtrain --corner slow --samples 0 | tee build/records/model_pdtrain.txt
+
+pd-trip:
+	@mkdir -p build/records
+	@for corner in tt slow cold ss_hot ff_rhigh_hot; do $(SIGNOFF) sim $(RECORDS) pd_trip --corner $$corner --samples 0 | head -1; done | tee build/records/pd_trip.txt
+
 mismatch:
 	@mkdir -p build/records
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 200 | tee build/records/mismatch.txt
@@ -55,6 +65,13 @@ build/gds/sisgap_core.gds: layout/sisgap_core.py
 
 doc/sisgap_core_layout.png: build/gds/sisgap_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/gds/sisgap_core.gds $@
+
+# behavioural model, compiled from source on every build
+model: build/model/sisgap.osdi
+
+build/model/sisgap.osdi: model/sisgap.va
+	@mkdir -p build/model
+	openvaf model/sisgap.va -o $@
 
 # datasheet plots: one run a curve, its vector file, printed figures and values kept in build/datasheet
 DATASHEET := build/datasheet
@@ -99,7 +116,7 @@ test: pytest signoff
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: build/gds/sisgap_core.gds
+signoff: build/gds/sisgap_core.gds build/model/sisgap.osdi
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/sisgap_core.toml

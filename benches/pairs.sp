@@ -1,4 +1,4 @@
-sisgap realised gain of the two pairs against temperature
+sisgap realised gain of the two pairs and their transfer curve against temperature
 .include cells/sisgap.spice
 
 vdd vdd 0 {vdd}
@@ -6,10 +6,15 @@ vpd pdin 0 0
 rpd pdin pd 1k
 xdut vdd 0 pd vref sisgap
 cload vref 0 10p
+
+* a test current into the eight-unit emitter moves delta vbe while the loop runs,
+* so that vbg - vbe1 against delta vbe traces pair 1's transfer through pair 2's inverse
+iinject 0 xdut.xcore.e2 dc 0
 .nodeset v(vref)=1.2 v(xdut.vbg)=1.2 v(xdut.vbp)={vdd-1.2} v(xdut.err)=1.0 v(xdut.xcore.fold)=1.0
 .nodeset v(xdut.vbn)=1.05 v(xdut.xbias.core_n)=0.79 v(xdut.xbias.core_p)={vdd-1.2} v(xdut.xbias.cas_n)=1.8 v(xdut.xbias.tail)=0.075
 
 .control
+option reltol=1e-5
 save v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vbg)
 dc temp -40 85 5
 
@@ -37,6 +42,19 @@ if ok > 0
   echo "g_hot = $&g_hot"
   echo "g_drift_pct = $&g_drift_pct"
   echo "pair2_input_v = $&x_25c"
+
+  * closed loop, then the transfer sweeps on a coarser temperature grid
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pairs.dat v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vbg)
+  set appendwrite
+  foreach current -0.04u 0.05u 0.12u 0.25u 0.5u 1u 2u 4u
+    alter iinject dc = $current
+    dc temp -40 85 25
+    let injected = 0 * v(xdut.vbg) + $current
+    wrdata transfer.dat v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vbg) injected
+  end
+  unset appendwrite
 else
   echo "gate: an emitter, delta vbe or vbg out of band at some temperature, no figure"
 end

@@ -10,7 +10,8 @@ cload vref 0 10p
 .nodeset v(xdut.vbn)=1.05 v(xdut.xbias.core_n)=0.79 v(xdut.xbias.core_p)={vdd-1.2} v(xdut.xbias.cas_n)=1.8 v(xdut.xbias.tail)=0.075
 
 .control
-save v(xdut.xcore.e1) v(xdut.xcore.e2) v(vref)
+option reltol=1e-5
+save v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vbg) v(vref) i(vdd)
 dc temp -40 85 5
 let vbe1 = v(xdut.xcore.e1)
 let dvbe = v(xdut.xcore.e1) - v(xdut.xcore.e2)
@@ -41,6 +42,12 @@ if ok > 0
   echo "dvbe_slope_mv_per_k = $&dvbe_slope"
   echo "g_zero_tc = $&g_zero_tc"
   echo "vref_zero_tc_v = $&vref_zero_tc"
+
+  * vectors for the model's fit
+  set wr_singlescale
+  set wr_vecnames
+  let idd = -i(vdd)
+  wrdata pnp.dat v(xdut.xcore.e1) v(xdut.xcore.e2) v(xdut.vbg) v(vref) idd
 else
   echo "gate: an emitter or delta vbe out of band at some temperature, no figure"
 end

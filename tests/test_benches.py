@@ -1246,3 +1246,18 @@ def test_post_figures(bench):
     assert not run.gated
     for figure, value in expected.items():
         assert run[figure] == pytest.approx(value, rel=0.01, abs=1e-3)
+
+
+# PD input trip point
+@pytest.mark.parametrize("threshold", [0.44, 0.6])
+def test_pd_trip(threshold):
+    run = simulate("pd_trip", "pd_input", pd_threshold=threshold, pd_stuck=0)
+    assert run["trip_up_frac"] == pytest.approx(threshold, abs=0.003)
+    assert run["trip_down_frac"] == pytest.approx(threshold, abs=0.003)
+
+
+def test_pd_trip_gate():
+    run = simulate("pd_trip", "pd_input", pd_threshold=0.44, pd_stuck=1)
+    run.check()
+    assert "trip_up_frac" not in run and "trip_down_frac" not in run
+    assert run.gated
