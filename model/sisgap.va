@@ -76,7 +76,7 @@ module sisgap(VDD, VSS, PD, VREF);
     gain = v2 * x / dvbe;
 
     // static vref and its supply term
-    headroom = 1.0 / (1.0 + exp(-(supply - vdd_min) / 0.05));
+    headroom = 1.0 / (1.0 + exp(-(supply - vdd_min) / 0.025));
     vstatic = (vbe1 + gain * dvbe + offset_0 + offset_1 * (temp - t0) + supply_gain * (supply - vdd_0)) * headroom;
 
     // pd input; the bias node crosses one half t_delay after enable
@@ -85,8 +85,9 @@ module sisgap(VDD, VSS, PD, VREF);
     I(bias) <+ V(bias) - enable;
     I(bias) <+ tau_bias * ddt(V(bias));
 
-    // core starts once the bias has crossed one half
-    start = 1.0 / (1.0 + exp(-(V(bias) - 0.5) / 0.05));
+    // core starts once the bias has crossed one half; the step is sharp enough
+    // to leave no offset on vref once the bias has settled
+    start = 1.0 / (1.0 + exp(-(V(bias) - 0.5) / 0.025));
     I(core) <+ V(core) - start * vstatic;
     I(core) <+ (tau_off + (tau_core - tau_off) * start) * ddt(V(core));
 
