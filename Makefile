@@ -6,7 +6,7 @@ VENV := build/venv
 TYPICAL := dc tempco psrr wakeup supply
 BLOCKS := pnp pairs bias bias_rtc
 
-.PHONY: all typical blocks corners model model-records pd-trip test pytest signoff records crossings offset hold mismatch core datasheet-data plots clean
+.PHONY: all typical blocks corners model model-records pd-trip test pytest signoff records crossings offset hold mismatch core datasheet-data plots characteristics clean
 
 all: typical
 
@@ -76,9 +76,10 @@ build/model/sisgap.osdi: model/sisgap.va
 # datasheet plots: one run a curve, its vector file, printed figures and values kept in build/datasheet
 DATASHEET := build/datasheet
 PLOTS_VENV := build/plots-venv
-DATASHEET_RUNS := $(foreach corner,tt slow fast hot cold,tempco:$(corner) tempco_rtc:$(corner)) \
+DATASHEET_RUNS := $(foreach corner,tt slow fast hot cold,tempco:$(corner) tempco_rtc:$(corner) model:$(corner)) \
   wakeup:tt wakeup:slow psrr:tt core_loop:tt buffer_loop:tt
 DATASHEET_SOURCES := $(CONFIG) signoff/sisgap.limits.toml $(wildcard cells/*.spice) benches/tempco_rtc.py \
+  $(wildcard model/*.py) model/sisgap.va build/model/sisgap.osdi \
   $(foreach bench,tempco tempco_rtc wakeup psrr core_loop buffer_loop,benches/$(bench).sp)
 
 datasheet-data: $(DATASHEET)/runs.txt
@@ -105,6 +106,11 @@ $(DATASHEET)/runs.txt: build/gds/sisgap_core.gds $(DATASHEET_SOURCES)
 
 plots: datasheet-data $(PLOTS_VENV)/installed.txt
 	$(PLOTS_VENV)/bin/python doc/plots.py $(DATASHEET) doc
+
+# the datasheet's electrical characteristics from the last sign-off run; RUN names it
+characteristics:
+	@[ -n "$(RUN)" ] || { echo "error: give RUN=\"words naming the sign-off run\"" >&2; exit 1; }
+	$(PYTHON) doc/characteristics.py build/signoff/sisgap/spec/values.csv signoff/sisgap.limits.toml $(CONFIG) --run "$(RUN)"
 
 $(PLOTS_VENV)/installed.txt:
 	$(PYTHON) -m venv $(PLOTS_VENV)

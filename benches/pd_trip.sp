@@ -14,9 +14,9 @@ ben enrel 0 v = v(xdut.en) / v(vdd) - 0.5
 save v(enrel) v(share)
 
 * en must swing rail to rail over each sweep, or there is no trip point to read
-dc vshare 0 1 0.002
+dc vshare 0 1 0.005
 let up_ok = v(enrel)[0] ge 0.4 and v(enrel)[length(v(enrel)) - 1] le -0.4
-dc vshare 1 0 -0.002
+dc vshare 1 0 -0.005
 let down_ok = v(enrel)[0] le -0.4 and v(enrel)[length(v(enrel)) - 1] ge 0.4
 if dc1.up_ok and down_ok
   setplot dc1

@@ -504,6 +504,27 @@ rail: vbg 2.43 V and VREF 2.43 V at cold, 2.45 V at slow. The reference is not
 valid below the supply range. On a 1 ms ramp it recovers before VDD reaches
 3.0 V (peak 0.05 % above final from 3.0 V on, startup_overshoot row).
 
+**PD trip point** (`make pd-trip`, schematic): PD swept from 0 to VDD and
+back in steps of 0.005 VDD, en read at half of VDD. It trips at 0.443 VDD at
+tt, 0.448 at slow, 0.422 at cold, 0.452 at ss_hot and 0.442 at ff_rhigh_hot,
+the same in both directions (the input has no hysteresis), so VIL = 0.3 VDD
+and VIH = 0.7 VDD keep at least 0.12 VDD. A first version stepped 0.002 VDD and
+took over 11 minutes a corner, because every point of a dc sweep of the whole
+macro needs gmin stepping.
+
+**Supply steps on the model** (`make model-records`, model fitted at tt on
+the schematic): VDD stepped between 3.3, 3.6 and 3.0 V every 1.5 ms with 1 us
+edges over 10.5 ms. VREF moves 1.87 mV/V between the 3.0 V and 3.6 V levels,
+the settled levels span 1.12 mV, and VREF never falls below 1.1839 V. The
+model carries only the static supply term, so the steps show no transient.
+
+**PD toggle train on the model** (`make model-records`, model fitted at slow
+on the schematic): eleven wake-ups, after off-times of 100 ns to 10 us and a
+first one from a long power-down, each with 40 us on. They settle to 0.5 % in
+8.2 to 11.3 us; the shortest follow the shortest off-times, whose bias node
+has not fully discharged. The model has no overshoot mechanism, so the PD
+pulse row on the transistors stands for that figure.
+
 Layout
 ------
 
@@ -526,3 +547,46 @@ replaces it in every bench.
 tempco benches now place probe copies of a tail unit and of pair 1's devices
 beside the macro, at the core's node voltages, and the ratios bench runs on the
 schematic in records/records.toml.
+
+Behavioural model
+-----------------
+
+**A plain power law of the overdrives left 2.3 mV.** The first fit gave pair
+1's and pair 2's effective overdrives v1 and v2 a power law of T, fitted to
+the transfer curves at six temperatures. At tt on the extracted core the
+model then missed the transistors by 2.3 mV at 85 C and 1.0 mV at -40 C,
+because both overdrives bend with temperature (the local exponent of v2 falls
+from 0.69 at -40 C to 0.53 at 85 C), and the error sits in G, which
+multiplies it by delta VBE. Fix: the exponent runs with ln(T/t0), one more
+term each; the power laws then fit within 0.06 % and the model stays within
+0.45 mV at tt (model bench, `signoff sim`, extracted core).
+
+**The model gave NaN before the first iteration.** The PD input's transition
+width was a fraction of V(VDD), which is 0 V at ngspice's first Newton
+iterate, so the division made every node NaN and gmin and source stepping
+failed. The width now uses VDD floored at 1 V.
+
+**The wake-up delay from two crossing times came out long.** The delay and
+the core's time constant were solved from the transistors' 50 % time and
+their 0.5 % settling time, but the bias node and the buffer round the delay's
+corners, and the model woke 1.2 to 2.8 us later than the transistors (tt and
+hot). A single correction overshot (13.8 us became 8.9 us against 11.0 us at
+hot), because the bias node's time constant scales with the delay. The flow
+now moves the delay by secant steps until the model is within 2 %, and gives
+no figure after six steps.
+
+**Transfer sweeps.** A nested `.dc` sweep of the test current and the
+temperature ran for minutes and took gmin stepping at every point. The pairs
+bench now runs one temperature sweep on a 25 C grid for each of eight test
+currents, with the closed loop's own point added at the same temperatures.
+
+**Choice of the model-moving fault.** One of the eight Q2 units left
+unconnected moves delta VBE by VT ln(8/7) and VREF by about 14 mV, but the
+tempco only to 61 to 76 ppm/C over the corners (schematic, per-point
+temperature loop), too close to the limit for a fault that must fail every
+time, and a second unit takes VREF out of the benches' band. The planted fault
+moves the bias resistor's tap from two triode units to one
+(tests/faults/bias_resistor_tap.patch): the bias current then follows
+another law, the fit carries it into the model, and the model's tempco reads
+87.7 ppm/C at fast (model bench in a patched copy, extracted core) while the
+model still follows the transistors within 0.33 mV.

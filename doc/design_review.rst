@@ -35,7 +35,7 @@ sign-off run of this revision, with the core drawn and extracted
      - pair 1 in moderate inversion, so G follows the bias current
      - blocker
      - a bias whose value and law hold over process: triode-dominated beta multiplier, I0 within 2.05 to 2.10 uA, T^0.43 to T^0.46
-     - bias bench; tempco row at five corners
+     - bias bench; tempco row at five corners; the pairs bench's realised G and transfer curves at every corner, which the model's fit reads
      - held: 39.0 to 52.6 ppm/C
    * - R4
      - ngspice drops res_xhigh_po's temperature coefficient

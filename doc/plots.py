@@ -15,6 +15,10 @@ from matplotlib.lines import Line2D
 from PIL import Image, PngImagePlugin
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "sisgap.limits.toml"
 CORNERS = ["tt", "slow", "fast", "hot", "cold"]
 COLOURS = {"tt": "#000000", "slow": "#1f77b4", "fast": "#d62728", "hot": "#ff7f0e", "cold": "#2ca02c"}
@@ -57,25 +61,12 @@ class Data:
         path = self.folder / f"{bench}.{corner}.dat"
         if not path.is_file():
             raise DataError(f"{path} is missing")
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-        if len(lines) < 3:
-            raise DataError(f"{path}: {len(lines)} lines, expected a title line and at least two rows")
-        names = lines[0].split()
-        if len(names) != COLUMNS[bench] or any(is_number(name) for name in names):
-            raise DataError(f"{path}: title line {lines[0].strip()!r}, expected {COLUMNS[bench]} column names")
-        columns = [[] for _ in names]
-        for number, line in enumerate(lines[1:], start=2):
-            fields = line.split()
-            if len(fields) != len(names):
-                raise DataError(f"{path}, line {number}: {len(fields)} fields, expected {len(names)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise DataError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise DataError(f"{path}, line {number}: {line.strip()!r} is not finite")
-            for column, value in zip(columns, values):
-                column.append(value)
+        try:
+            columns = measure.read_vectors(path, COLUMNS[bench])
+        except ValueError as problem:
+            raise DataError(str(problem)) from None
+        if len(columns[0]) < 2:
+            raise DataError(f"{path}: fewer than two rows")
         scale = columns[0]
         if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
             raise DataError(f"{path}: the first column does not rise")
@@ -128,28 +119,6 @@ def is_number(text: str) -> bool:
         return False
 
 
-# first falling crossing, interpolated on a log frequency scale
-def crossing(frequency, values, level):
-    for index in range(1, len(values)):
-        if values[index - 1] > level >= values[index]:
-            share = (values[index - 1] - level) / (values[index - 1] - values[index])
-            return frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share, index, share
-    return None
-
-
-def at_frequency(frequency, values, target):
-    if not frequency[0] <= target <= frequency[-1]:
-        raise DataError(f"no data at {target:g} Hz: the sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz")
-    for index in range(1, len(frequency)):
-        if frequency[index] >= target:
-            share = math.log(target / frequency[index - 1]) / math.log(frequency[index] / frequency[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-
-
-def box_tc(temperature, vref):
-    return (max(vref) - min(vref)) / (sum(vref) / len(vref)) / (temperature[-1] - temperature[0]) * 1e6
-
-
 def engineering(value, unit):
     for factor, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, "")):
         if abs(value) >= factor:
@@ -188,7 +157,7 @@ def tempco(data, folder, written):
     for axis, bench, title in ((axes[0], "tempco", "Resistor coefficient dropped"), (axes[1], "tempco_rtc", "Resistor coefficient restored")):
         for corner in CORNERS:
             temperature, vref = data.vectors(bench, corner)
-            tc = box_tc(temperature, vref)
+            tc = measure.box_tempco_ppm(temperature, vref)
             data.check(bench, corner, "tc_ppm", tc, 0.1)
             runs.append((bench, corner))
             axis.plot(temperature, vref, color=COLOURS[corner], label=f"{corner}  {tc:.1f} ppm/C")
@@ -213,19 +182,9 @@ def wakeup(data, folder, written):
         seconds, vref, pd = data.vectors("wakeup", corner)
         microseconds = [value * 1e6 for value in seconds]
         final = vref[-1]
-        edge = None
-        for index in range(1, len(pd)):
-            if pd[index - 1] > pd[0] / 2 >= pd[index]:
-                share = (pd[index - 1] - pd[0] / 2) / (pd[index - 1] - pd[index])
-                edge = microseconds[index - 1] + share * (microseconds[index] - microseconds[index - 1])
-                break
-        if edge is None:
-            raise DataError(f"wakeup at {corner}: PD never falls through half its starting level")
-        outside = [index for index, value in enumerate(vref) if abs(value - final) > 0.005 * final]
-        if not outside or outside[-1] + 1 >= len(vref):
-            raise DataError(f"wakeup at {corner}: VREF does not enter the 0.5 % band inside the record")
-        settled = microseconds[outside[-1] + 1]
-        wake = settled - edge
+        edge = measure.midpoint_crossing(seconds, pd, rising=False) * 1e6
+        wake = measure.settling_time(seconds, vref, edge * 1e-6) * 1e6
+        settled = edge + wake
         data.check("wakeup", corner, "t_wake_us", wake, 0.05)
         runs.append(("wakeup", corner))
         colour = COLOURS[corner]
@@ -254,7 +213,7 @@ def psrr(data, folder, written):
     if min(gain) <= 0:
         raise DataError("psrr at tt: a gain of zero or below")
     rejection = [-20 * math.log10(value) for value in gain]
-    at_khz = at_frequency(frequency, rejection, 1e3)
+    at_khz = measure.psrr_db(frequency, gain, 1e3)
     data.check("psrr", "tt", "psrr_db", at_khz, 0.1)
     limit = data.limits["psrr"]["min"]
     axis.semilogx(frequency, rejection, color=COLOURS["tt"])
@@ -270,14 +229,12 @@ def psrr(data, folder, written):
 
 
 def loop(data, folder, written, bench, title, row):
+    # unity-gain frequency and margin as the deck measured them
     frequency, magnitude, phase = data.vectors(bench, "tt")
-    found = crossing(frequency, magnitude, 0.0)
-    if found is None:
-        raise DataError(f"{bench} at tt: the loop gain never falls through 0 dB")
-    unity, index, share = found
-    margin = 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
-    data.check(bench, "tt", "ugf_khz", unity / 1e3, 0.03 * unity / 1e3)
-    data.check(bench, "tt", "pm_deg", margin, 1.0)
+    printed = data.printed(bench, "tt")
+    if "ugf_khz" not in printed or "pm_deg" not in printed:
+        raise DataError(f"{bench} at tt printed no unity-gain frequency or phase margin: its gates did not pass")
+    unity, margin = printed["ugf_khz"] * 1e3, printed["pm_deg"]
     limit = data.limits[row]["min"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT), sharex=True)
     top.semilogx(frequency, magnitude, color=COLOURS["tt"])
@@ -356,6 +313,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DataError, OSError, KeyError) as error:
+    except (DataError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

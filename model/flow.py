@@ -21,6 +21,7 @@ LEAVES = ["sisgap_bias", "sisgap_core", "sisgap_gain", "sisgap_buffer"]
 LOAD = 10e-12
 SUPPLY_STEP = 0.3
 WORKERS = 3
+TIMEOUT = 1200
 
 PARAMETERS = ["t0", "vg0", "vbe0", "eta", "nf", "v1_0", "v1_exp", "v1_curve", "v2_0", "v2_exp", "v2_curve", "ratio",
               "offset_0", "offset_1", "supply_gain", "vdd_0", "idd_0", "idd_1", "ipd",
@@ -36,7 +37,11 @@ def ngspice(folder, deck):
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE)]
@@ -277,7 +282,7 @@ def record_pdtrain(folder, parameters, vdd):
     # each wake-up judged within its own on-time, against the value at its end
     wakes, overshoots = [], []
     for fall in falls:
-        window = [(t, v) for t, v in zip(time, vref) if fall <= t <= fall + PD_ON_TIME - 0.1e-6]
+        window = [(t, v) for t, v in zip(time, vref) if fall - 0.1e-6 <= t <= fall + PD_ON_TIME - 0.1e-6]
         times, values = [t for t, _ in window], [v for _, v in window]
         wakes.append(measure.settling_time(times, values, fall))
         overshoots.append(measure.overshoot_pct(times, values))

@@ -66,21 +66,30 @@ lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
 | Recovery from vbg held at VBE1 with the load nodes shorted (own row) | 1.15 to 1.27 V | 1.1845 V | 1.1716 V, hot | extracted core |
 | Output noise, 10 Hz to 100 kHz (stretch) | 200 uVrms | 200.6 uVrms | | .noise with the extracted core, resistor added by hand |
 | Temperature coefficient at tt (stretch) | 40 ppm/C | 43.5 | | extracted core |
+| Model against transistors, VREF over -40 to 85 C | 3 mV | 0.39 mV | 0.50 mV, slow | model and extracted core |
+| Box tempco of the model (own row) | 75 ppm/C | 42.8 | 52.7, fast | model |
 | pnp delta VBE against VT ln 64, core alone (signoff/sisgap_core.toml) | 3 % | 1.31 % | 1.47 %, slow | extracted core |
 | Core area (reported only) | | 74,258 um2 (261.2 x 284.4 um) | | layout |
 
-The model row and the model, its fitting flow and the datasheet are not built
-yet. Every unmet row, every part not built and every
-stretch miss is listed with its reason in `signoff/pending`, which CI prints;
-among them, the fs crossing at 85 C, where pair 1's drain margin falls to
-0.04 V.
+The behavioural model (`model/sisgap.va`, Verilog-A with `ddt` only, compiled
+with OpenVAF by `make model`) is fitted at each corner from the block benches
+and run against the transistors by the model bench (`model/flow.py`); its
+rows are marked "model". The datasheet is `doc/datasheet.md`. Every unmet row,
+every part not built and every stretch miss is listed with its reason in
+`signoff/pending`, which CI prints; among them, the fs crossing at 85 C, where
+pair 1's drain margin falls to 0.04 V.
+
+sisgap has no logic: PD drives the power-down switches through its own input
+stage, so there is no logic bench, no logic flow and no logic fault.
 
 Runs outside CI, recorded with their figures in the design notes, section
 "Runs outside CI": 200
 mismatch samples (`make mismatch`, sigma 5.37 mV on the schematic), each
 block's benches at ten crossings of process, supply, temperature and resistor
-(`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`) and
-the supply held at 2.7 V (`make hold`).
+(`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`),
+the supply held at 2.7 V (`make hold`), the PD input's trip point (`make
+pd-trip`), and, on the fitted model, supply steps over 10.5 ms and a train of
+PD wake-ups (`make model-records`).
 
 ## Measurement
 
@@ -128,8 +137,9 @@ and are read by column position.
 | PD | input | 3.3 V CMOS, VIH 0.7 VDD, VIL 0.3 VDD | high powers the macro down |
 | VREF | output | about 1.18 V, 0 V in power-down | reference, 10 pF load |
 
-The PD input trips at 0.44 VDD at tt (a dc sweep of PD on the bias
-schematic, run once outside CI) and draws at most 35 nA with PD at VIH. VREF
+The PD input trips at 0.42 to 0.45 of VDD with no hysteresis (`make pd-trip`,
+schematic, five corners and crossings) and draws at most 35 nA with PD at
+VIH. VREF
 is valid only inside the supply range: held at 2.7 V the core has no balance
 point and VREF rises to about 2.4 V (`make hold`, schematic, cold corner). The buffer cell has its inverting input as
 a port of its own (fb), tied to VREF in the top cell, so that a bench can break
@@ -162,19 +172,22 @@ law in both resistor modes) at every corner, and `make records` the runs
 recorded outside CI.
 
 `make plots` draws the datasheet's plots into doc/ with `doc/plots.py`:
-VREF over temperature at the five corners in both resistor modes, the wake-up
-at tt and slow, PSRR against frequency and the two loop gains at tt. Their
-data come from `make datasheet-data`, which runs those benches on the
+VREF over temperature at the five corners in both resistor modes, the model
+against the transistors at the five corners, the wake-up at tt and slow, PSRR
+against frequency and the two loop gains at tt. Their data come from `make
+datasheet-data`, which runs those benches and the model bench on the
 extracted core and keeps each run's vector file, printed figures and values in
-build/datasheet. The script reads the unity-gain frequency, phase margin,
-wake-up time, PSRR at 1 kHz and box tempco off the vector files and stops when
-one disagrees with the figure that its bench printed. It also stops on a
-missing or garbled file. matplotlib is installed from PyPI into
-build/plots-venv. Recording the data takes about 7 minutes, one simulation at a
-time.
+build/datasheet. The script computes the box tempco, wake-up time and PSRR at
+1 kHz with `model/measure.py` and stops when one disagrees with the figure
+that its bench printed, or on a missing or garbled file. matplotlib is
+installed from PyPI into build/plots-venv. Recording the data took 25 minutes
+here, one simulation at a time beside other runs. The electrical
+characteristics table of `doc/datasheet.md` is written by
+`doc/characteristics.py` from the values of a sign-off run
+(build/signoff/sisgap/spec/values.csv).
 
 The project needs `signoff`, the machine's sign-off command, with ngspice,
-Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and a Python
+Magic, Netgen, KLayout, OpenVAF and the sky130A kit under `$PDK_ROOT`, and a Python
 with KLayout's module in `$PYTHON_EXE` (`.ci/run` installs it from PyPI where
 it is missing). The last line of a sign-off run is its verdict, and only
 SIGNOFF PASS is signed off. This revision ends in SIGNOFF PASS for the core's
@@ -188,7 +201,7 @@ pending list.
 | cells/ | one hand-written subcircuit a block: sisgap_bias, sisgap_core, sisgap_gain, sisgap_buffer, and the top sisgap |
 | layout/ | the core's drawing script and the script that renders its picture |
 | benches/ | ngspice decks, one for each figure; tempco_rtc.py restores the resistor coefficient |
-| model/ | measure.py, the figures computed from the benches' vector files |
+| model/ | sisgap.va (the behavioural model), fit.py and flow.py (its fit and the model bench), measure.py (the figures computed from the benches' vector files) |
 | signoff/ | the locked limits, the macro's and the core's configurations, and the pending list |
 | records/ | the configuration of the runs recorded outside CI |
 | tests/ | bench tests with fake designs in tests/cases, measurement tests with vector files in tests/cases/vectors, and planted faults in tests/faults |
