@@ -164,10 +164,10 @@ below:
     make          # the typical benches: VREF, tempco, PSRR, wake-up, supply current
     make test     # the bench tests, the core's layout, then both sign-off runs
 
-`.ci/run` installs what the project uses and calls `make test`. On a fresh
-clone with 8 cores and an empty HOME it took 3 min 30 s; the macro's sign-off
-spends 175 s on its rows and the core's about 20 s on DRC, LVS, extraction,
-its row and its planted fault. `make blocks` runs the block benches (pnp pair, realised gain, bias
+`.ci/run` installs what the project uses and calls `make test`, which must
+finish within 20 minutes on 8 cores. The sign-off prints the time of each of
+its checks; the model bench, which runs eight transistor benches at each
+corner before the model, and the two planted faults take most of it. `make blocks` runs the block benches (pnp pair, realised gain, bias
 law in both resistor modes) at every corner, and `make records` the runs
 recorded outside CI.
 
