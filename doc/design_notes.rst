@@ -575,6 +575,22 @@ hot), because the bias node's time constant scales with the delay. The flow
 now moves the delay by secant steps until the model is within 2 %, and gives
 no figure after six steps.
 
+**The model sat 53 uV low.** The smooth steps that start the core once the
+bias is up, and that fade VREF below the supply range, had widths of 0.05
+and left exp(-10) of their input on VREF even when settled, at every supply.
+The test of the compiled model against the same equations in Python caught
+it. Both widths are now 0.025 (exp(-20)).
+
+**A record window started after its edge.** The PD train cut each wake-up
+from the first sample after the PD edge, so the settling function found the
+edge outside its data and the record failed. Each window now starts 100 ns
+before its edge.
+
+**Transfer points are gated.** A loop that rails under the test current would
+still give points for the pair fits, so each point must have delta VBE within
+5 to 250 mV and VBG - VBE1 within 0.01 to 1.2 V, and the fits must hold them
+within 2 mV (worst seen 0.50 mV, hot), or the model bench gives no figure.
+
 **Transfer sweeps.** A nested `.dc` sweep of the test current and the
 temperature ran for minutes and took gmin stepping at every point. The pairs
 bench now runs one temperature sweep on a 25 C grid for each of eight test

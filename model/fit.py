@@ -156,6 +156,14 @@ def fit_line(celsius, values):
     return intercept, slope, max(abs(r) for r in residual)
 
 
+# a railed or dead loop under the test current gives points that no pair
+# describes, so each point must lie in the working range and the fits must hold
+# them within RESIDUAL_LIMIT (worst seen on the extracted core: 0.50 mV at hot)
+DVBE_RANGE = (0.005, 0.25)
+OUTPUT_RANGE = (0.01, 1.2)
+RESIDUAL_LIMIT = 2e-3
+
+
 def fit_transfer(curves, ratio):
     """Pair fits at each temperature of the transfer sweeps, then power laws in T.
 
@@ -163,6 +171,10 @@ def fit_transfer(curves, ratio):
     """
     if len(curves) < 4:
         raise FitError(f"transfer curves at {len(curves)} temperatures, at least 4 needed")
+    for temperature, points in curves.items():
+        for dvbe, output in points:
+            if not (DVBE_RANGE[0] <= dvbe <= DVBE_RANGE[1] and OUTPUT_RANGE[0] <= output <= OUTPUT_RANGE[1]):
+                raise FitError(f"transfer point at {temperature:g} C out of range: delta vbe {dvbe:.4f} V, vbg - vbe1 {output:.4f} V")
     celsius = sorted(curves)
     fitted, worst = [], 0.0
     for temperature in celsius:
@@ -170,6 +182,8 @@ def fit_transfer(curves, ratio):
         v1, v2, residual = fit_pairs_at([p[0] for p in points], [p[1] for p in points], ratio)
         fitted.append((v1, v2))
         worst = max(worst, residual)
+    if worst > RESIDUAL_LIMIT:
+        raise FitError(f"pair fits leave {worst * 1e3:.2f} mV, more than {RESIDUAL_LIMIT * 1e3:g} mV")
     parameters = {}
     for index, name in enumerate(("v1", "v2")):
         scale, exponent, curve = fit_power_law(celsius, [f[index] for f in fitted])

@@ -315,7 +315,7 @@ def main():
             figures = record_pdtrain(folder, parameters, vdd)
         else:
             figures = compare(folder, parameters, report, vdd)
-    except (BenchError, fit.FitError, ValueError, OSError) as problem:
+    except (BenchError, fit.FitError, ValueError, KeyError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
     for name, value in figures.items():

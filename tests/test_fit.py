@@ -121,6 +121,22 @@ def test_transfer_worst_residual_either_end(bad):
     assert worst > 1e-4
 
 
+@pytest.mark.parametrize("bad", [-40, 85])
+def test_transfer_rejects_bent_curve(bad):
+    curves = transfer(PAIRS, [-40, -15, 10, 35, 60, 85])
+    curves[bad] = [(d, x * (1 + 0.05 * index)) for index, (d, x) in enumerate(curves[bad])]
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer(curves, 1.0)
+
+
+@pytest.mark.parametrize("point", [(0.1, 1.4), (0.1, -0.2), (0.3, 0.5), (0.0, 0.0)])
+def test_transfer_rejects_railed_point(point):
+    curves = transfer(PAIRS, [-40, -15, 10, 35, 60, 85])
+    curves[10].append(point)
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer(curves, 1.0)
+
+
 def test_transfer_needs_temperatures():
     with pytest.raises(fit.FitError):
         fit.fit_transfer(transfer(PAIRS, [-40, 27, 85]), 1.0)

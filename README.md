@@ -49,7 +49,7 @@ lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
 | Temperature coefficient, box, -40 to 85 C | 75 ppm/C | 43.5 | 52.6, fast | extracted core |
 | Temperature coefficient, resistor coefficient restored (own row) | 75 ppm/C | 39.2 | 45.3, cold | extracted core |
 | VREF sigma, 30 mismatch samples | 10 mV | 4.96 mV | | extracted core |
-| PSRR at 1 kHz | 45 dB | 49.8 dB | 49.6 dB, hot | extracted core |
+| PSRR at 1 kHz | 45 dB | 49.7 dB | 49.6 dB, hot | extracted core |
 | Wake-up to 0.5 % into 10 pF | 20 us | 10.5 us | 12.3 us, slow | extracted core |
 | Wake-up overshoot (own row) | 5 % | 0.11 % | 0.40 %, fast | extracted core |
 | Overshoot after a PD pulse of 100 ns to 5 us (own row) | 5 % | 0.22 % | 0.83 %, fast, 100 ns | extracted core |
@@ -77,7 +77,7 @@ and run against the transistors by the model bench (`model/flow.py`); its
 rows are marked "model". The datasheet is `doc/datasheet.md`. Every unmet row,
 every part not built and every stretch miss is listed with its reason in
 `signoff/pending`, which CI prints; among them, the fs crossing at 85 C, where
-pair 1's drain margin falls to 0.04 V.
+pair 1's drain margin falls to 0.04 V (`make crossings`, schematic).
 
 sisgap has no logic: PD drives the power-down switches through its own input
 stage, so there is no logic bench, no logic flow and no logic fault.
@@ -138,7 +138,7 @@ and are read by column position.
 | VREF | output | about 1.18 V, 0 V in power-down | reference, 10 pF load |
 
 The PD input trips at 0.42 to 0.45 of VDD with no hysteresis (`make pd-trip`,
-schematic, five corners and crossings) and draws at most 35 nA with PD at
+schematic, tt, slow and cold and the crossings ss_hot and ff_rhigh_hot) and draws at most 35 nA with PD at
 VIH. VREF
 is valid only inside the supply range: held at 2.7 V the core has no balance
 point and VREF rises to about 2.4 V (`make hold`, schematic, cold corner). The buffer cell has its inverting input as
