@@ -101,18 +101,24 @@ def psrr_db(frequencies, magnitudes, at_hz):
 
 # edges
 
-def crossing(times, values, level, rising):
+# the first crossing in that direction, or with last the last one
+def crossing(times, values, level, rising, last=False):
     times, values = _curve("times", times, "values", values)
+    found = None
     for index in range(len(values) - 1):
         before, after = values[index], values[index + 1]
         if (before < level <= after) if rising else (before > level >= after):
-            return times[index] + (level - before) * (times[index + 1] - times[index]) / (after - before)
-    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+            found = times[index] + (level - before) * (times[index + 1] - times[index]) / (after - before)
+            if not last:
+                return found
+    if found is None:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    return found
 
 
-def midpoint_crossing(times, values, rising):
+def midpoint_crossing(times, values, rising, last=False):
     values = _numbers("values", values)
-    return crossing(times, values, (max(values) + min(values)) / 2, rising)
+    return crossing(times, values, (max(values) + min(values)) / 2, rising, last)
 
 
 # the grid seldom holds the ramp's last point, so its end is where the line
@@ -176,8 +182,13 @@ def _wakeup(times, vref, pd):
     return {"t_wake_us": settling_time(times, vref, edge) * 1e6, "overshoot_pct": overshoot_pct(times, vref)}
 
 
+# the pulse is PD's first rise and its last fall
 def _pdpulse(times, vref, pd):
-    return {"overshoot_pct": overshoot_pct(times, vref, start=midpoint_crossing(times, pd, rising=True))}
+    rise = midpoint_crossing(times, pd, rising=True)
+    fall = midpoint_crossing(times, pd, rising=False, last=True)
+    if fall <= rise:
+        raise ValueError("PD does not fall after the pulse")
+    return {"overshoot_pct": overshoot_pct(times, vref, start=rise), "t_wake_us": settling_time(times, vref, fall) * 1e6}
 
 
 def _startup(times, vref, vdd):

@@ -492,6 +492,10 @@ def test_pdpulse(step, pulse):
     assert run["vref_peak_v"] == pytest.approx(BASE["vref_nominal"] * (1 + overshoot / 100), abs=2e-4)
     assert run["vbg_peak_v"] == pytest.approx(WAKEUP["vbg_fraction"] * run["vref_peak_v"], abs=2e-4)
 
+    # vref is |step| of the pulse's loss away from final when PD falls, and decays with tau
+    loss = abs(step) * (1 - math.exp(-pulse / tau))
+    assert run["t_wake_us"] == pytest.approx(tau * math.log(loss / 0.005) * 1e6, abs=0.02)
+
 
 PDPULSE_GATES = {
     "vref_high": {"vref_nominal": 1.30},
@@ -506,7 +510,7 @@ def test_pdpulse_gate(case):
     run = simulate("pdpulse", "wakeup", **(PDPULSE | PDPULSE_GATES[case]))
     run.check()
     assert "vref_before_v" in run and "vref_peak_v" in run and run.gated
-    assert "overshoot_pct" not in run
+    assert "overshoot_pct" not in run and "t_wake_us" not in run
 
 
 # vref moved off its final value before the pulse, or still creeping over the
@@ -538,7 +542,7 @@ def test_pdpulse_settling(case, scale):
     if passes:
         assert run["overshoot_pct"] == pytest.approx(0, abs=1e-3) and not run.gated
     else:
-        assert run.gated and "overshoot_pct" not in run
+        assert run.gated and "overshoot_pct" not in run and "t_wake_us" not in run
 
 
 # startup
@@ -1227,7 +1231,8 @@ POST_CASES = {
     "tempco": (dict(top="tempco", **TEMPCO_POST), {"tc_ppm": box_ppm(tempco_vref(BASE | TEMPCO_POST))}),
     "wakeup": (dict(top="wakeup", **WAKEUP),
                {"t_wake_us": WAKEUP["wake_tau"] * math.log(1 / 0.005) * 1e6, "overshoot_pct": 0}),
-    "pdpulse": (dict(top="wakeup", **PDPULSE), {"overshoot_pct": sampled_overshoot_pct(PULSE_LOSS, WAKEUP["wake_tau"])}),
+    "pdpulse": (dict(top="wakeup", **PDPULSE), {"overshoot_pct": sampled_overshoot_pct(PULSE_LOSS, WAKEUP["wake_tau"]),
+                                                 "t_wake_us": WAKEUP["wake_tau"] * math.log(PULSE_LOSS / 0.005) * 1e6}),
     "startup": (dict(top="startup", **STARTUP),
                 {"t_settle_us": STARTUP["start_tau"] * math.log(lag_error(STARTUP["ramp"]) / 0.005) * 1e6,
                  "overshoot_pct": 0}),

@@ -23,7 +23,7 @@ FILES = {
     "tempco": {"tc_ppm": 160.0},
     "tempco_rtc": {"tc_ppm": 160.0},
     "wakeup": {"t_wake_us": 4.5, "overshoot_pct": 2.5},
-    "pdpulse": {"overshoot_pct": 2.0},
+    "pdpulse": {"overshoot_pct": 2.0, "t_wake_us": 3.5},
     "startup": {"t_settle_us": 2.5, "overshoot_pct": 1.0},
     "psrr": {"psrr_db": 60.0},
 }
@@ -242,6 +242,11 @@ def test_crossing_first():
     assert measure.crossing(range(7), [0, 4, 0, 0, 4, 0, 0], 2, True) == pytest.approx(0.5, rel=1e-12)
 
 
+def test_crossing_last():
+    assert measure.crossing(range(7), [0, 4, 0, 0, 4, 0, 0], 2, True, last=True) == pytest.approx(3.5, rel=1e-12)
+    assert measure.crossing(range(7), [0, 4, 0, 0, 4, 0, 0], 2, False, last=True) == pytest.approx(4.5, rel=1e-12)
+
+
 def test_crossing_none():
     with pytest.raises(ValueError):
         measure.crossing(range(4), [3.3, 3.3, 0, 0], 1.65, True)
@@ -386,7 +391,7 @@ DAMAGE = [short_line, long_line, garbled_number, nan_value, blank_line, missing_
 
 
 @pytest.mark.parametrize("damage", DAMAGE, ids=[damage.__name__ for damage in DAMAGE])
-@pytest.mark.parametrize("bench", ["tempco", "wakeup", "startup", "psrr"])
+@pytest.mark.parametrize("bench", ["tempco", "wakeup", "pdpulse", "startup", "psrr"])
 def test_script_damaged_file(tmp_path, bench, damage):
     path = case_folder(tmp_path, bench)
     lines = path.read_text().splitlines()
@@ -408,6 +413,19 @@ def test_script_never_settles(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     done = run_script("wakeup", folder=tmp_path)
     assert done.returncode != 0 and "never settles" in done.stderr and done.stdout == ""
+
+
+# PD rises for the pulse and stays high: no falling edge after it
+def test_pdpulse_no_fall(tmp_path):
+    path = case_folder(tmp_path, "pdpulse")
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines[1:], 1):
+        words = line.split()
+        if float(words[0]) >= 10e-6:
+            lines[number] = " ".join(words[:2] + ["3.3"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.measure("pdpulse", tmp_path)
 
 
 @pytest.mark.parametrize("arguments", [[], ["noise"], ["tempco", "a", "b"]], ids=["none", "unknown", "too_many"])

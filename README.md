@@ -108,7 +108,7 @@ bench fails.
 | Figure | Definition |
 |---|---|
 | tc_ppm | box method, (max - min) / mean / (Tmax - Tmin) of VREF over -40 to 85 C in 5 C steps, in ppm/C |
-| t_wake_us | from the 50 % point of the PD falling edge at the pin to the first sample after the last one outside 0.5 % of the final VREF (10 ns grid) |
+| t_wake_us | from the 50 % point of the PD falling edge at the pin (after a PD pulse, the pulse's falling edge) to the first sample after the last one outside 0.5 % of the final VREF (10 ns grid) |
 | t_settle_us | as t_wake_us, from the end of the supply ramp (grid of 1/20000 of the run), and 0 when VREF is settled before it |
 | overshoot_pct | peak of VREF above its final value, in % of that value, over the whole wake-up, from the 50 % point of the rising PD edge after a PD pulse, and from VDD passing 3.0 V on a supply ramp |
 | psrr_db | -20 log10 of VREF's response per volt on VDD, interpolated at 1 kHz against log frequency (10 Hz to 10 MHz, 20 points a decade) |
