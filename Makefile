@@ -42,7 +42,8 @@ hold:
 	@mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) startup_hold --corner cold --samples 0 | tee build/records/hold.txt
 
-# on the fitted model: supply steps over 10 ms at tt, a PD toggle train at slow
+# supply steps over 10 ms on the model fitted at tt, and a PD toggle train at
+# slow on the fitted model and the transistors
 model-records: build/model/sisgap.osdi
 	@mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) model_steps --corner tt --samples 0 | tee build/records/model_steps.txt

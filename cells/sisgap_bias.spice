@@ -93,9 +93,15 @@ xmsu3 su_d vss su_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.
 xmsu4 start vss su_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of four long devices, a weak pull-up
 * the chain alone charges start too slowly on a fast supply ramp, so start is
 * coupled to vdd and follows the ramp
-xmsucap vdd start vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um2 of gate couples start to vdd
-xmsense start core_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ strong, pulls start down once core_n is up
-xmstart core_p start st_core vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=12 settles a 1 us ramp in 18 us at slow; shorter sends vbp further past final
+xmsucap vdd start vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2 of gate, start near 2.1 v at the end of a 1 us ramp at cold
+* start is reset to vdd in power-down, so that the leg injects after a PD pulse
+* of any length. the chain alone took about 8 us to lift it after a short pulse
+xmsureset start en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch, small
+* the sense device releases start while core_n is still below its final value.
+* a later release overshoots the bias current, vbt undershoots, and after a
+* short PD pulse, with the emitters still charged, VREF followed it 5 % high
+xmsense start core_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, turns on well below core_n's final value
+xmstart core_p start st_core vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=12 settles a 1 us ramp in 17.8 us at slow; shorter overshoots the bias after a PD pulse
 xmsen st_core en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static switch, small
 * the cascode gate is pulled down too, so the cascodes conduct from the first
 * moment; it has its own switch because cas_p is parked at vss in power-down
@@ -167,8 +173,8 @@ xmkbl10 kbl_9 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=
 
 * power-down switches
 xmoffp core_p en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch, small
-xmoffbp vbp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static switch, small
-xmoffbt vbt en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static switch, small
+xmoffbp vbp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, empties vbp's gate load within a 100 ns pulse
+xmoffbt vbt en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, empties vbt's gate load within a 100 ns pulse
 xmoffn core_n enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch, small
 xmoffbn vbn enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch, small
 xmoffcp cas_p enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch, small

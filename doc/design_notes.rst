@@ -358,6 +358,72 @@ cancellation capacitor put a 1.2 MHz pole in the path; the drive at a quarter
 of the load's current density gave 0.4 to 0.6 mV of systematic offset, removed
 by cascoding the load.
 
+Wake-up after a short PD pulse
+------------------------------
+
+Figures in this section come from the extracted core with the other blocks as
+schematics. The trials ran a PD train deck outside the project's benches
+(pulses of 0.1 to 5 us in one run, 40 us on between them, 10 pF, PD through
+1 kOhm), which agreed with the pdpulse bench to 0.01 us where both ran. The
+final figures are from ``signoff sim`` of the pdpulse, wakeup and startup
+benches at the five corners.
+
+**Wake-up after a short pulse missed 20 us.** In operation xmsense holds the
+start node at 0 V. A PD pulse empties the bias and core_n falls, so xmsense
+lets go, but start then recharges only through the weak chain, about
+0.23 V/us at cold. When PD fell after a pulse of 0.1 to 5 us, start was still
+near 0 V (-0.02 V at cold after 0.5 us), so the start-up leg injected nothing
+and the bias waited for the chain. The pdpulse_wakeup row gave 17.9 to
+21.6 us at cold (five of its six pulses over 20 us) and up to 20.6 us at
+slow; a long power-down leaves start at vdd, which was the only case the
+wakeup row ran. Fix: a PMOS switch (xmsureset) holds start at vdd whenever en
+is low, so the leg injects after a pulse of any length.
+
+**The reset start overshot VREF by 5.7 %.** With only the switch added, VREF
+peaked 5.7 % above final after a 100 ns pulse at slow and 4.4 % at cold.
+xmsense (W=10 L=2) released start only after core_n had passed its final
+value, so the bias current overshot, vbn rose about 0.25 V past final and vbt
+sank 0.14 V below it for several microseconds. After a long power-down the
+core comes up too slowly for this to show, but after a short pulse the pnp
+emitters are still charged and VREF followed the tails' excess current. In
+test runs with vbt or vbn clamped at their final values the peak fell to
+0.21 % and 0.10 %; a stronger cascode-gate branch (cas_p at 2 uA) changed
+nothing. Fix: xmsense W=40 L=1, which releases start well below core_n's
+final value. Peak 0.25 % at slow and 1.07 % at fast.
+
+**The wide sense device slowed the 1 us supply ramp.** Its larger drain
+junction lowered start at the end of the ramp (1.33 V against 1.53 V at
+cold), and the earlier release left the bias creeping up: start-up in 21.9 us
+at slow and 22.0 us at cold. Intermediate sense devices missed one side or
+the other (W=10 L=1: 20.0 us at cold, 3.6 % peak at slow; W=20 L=1: 20.8 us,
+1.4 %; W=20 L=2: 19.5 us, 4.0 %), and shorter start devices (L=8 and L=6)
+brought the ramp to 18.1 and 13.5 us at cold but sent the peak after 100 ns
+pulses to 6.1 and 7.0 % at slow. Fix: the coupling device on start grows
+from 24 to 128 um2 (W=16 L=8), which lifts start to about 2.1 V at the end of
+the ramp. Start-up in 17.0 us at cold and 17.8 us at slow.
+
+**A 100 ns pulse left vbp and vbt half reset.** With the larger coupling
+device the peak after a 100 ns pulse rose again to 3.5 % at slow, while
+0.3 us and longer pulses stayed near 0.2 %. The W=2 PD switches took vbp only
+to 2.16 V and vbt to 2.07 V within the pulse, so the bias restarted from half
+way. Fix: W=8 switches on vbp and vbt (2.68 and 2.56 V at the end of the
+pulse, 2.9 V 20 ns later). Peak 0.25 % at slow.
+
+**Start reset by an NMOS follower, set aside.** Resetting start to one NMOS
+threshold below vdd, with the old sense device, kept the 1 us ramp at 18.6 us
+and the peak below 1.2 %, but the weaker injection slowed every wake-up:
+11.7 to 14.7 us after pulses at slow and 13.8 us after a long power-down.
+
+**Result.** ``signoff sim`` at the five corners: wake-up after pulses of 0.1
+to 5 us in 8.4 to 10.6 us (worst at fast after 100 ns), peak after a pulse at
+most 1.08 %; wake-up from a long power-down 9.4 to 12.1 us, peak at most
+0.24 %; start-up after a 1 us ramp 11.7 to 17.8 us (slow); power-down current
+27.7 nA with PD at vdd and 35.1 nA at 0.7 VDD; supply current 45.1 uA. PSRR
+(49.6 to 62.6 dB), VREF and the noise estimate (200.6 uVrms) did not move.
+Over 20 fixed-seed mismatch samples at cold after a 0.5 us pulse (``signoff
+sim ... pdpulse --corner cold --samples 20``) the wake-up took 8.5 to 9.4 us,
+against 20.3 to 23.2 us before, with peaks of 0.11 to 0.27 %.
+
 Runs outside CI
 ---------------
 
@@ -395,7 +461,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 53.3
      - 52.0
      - 81.6
-     - 12.2
+     - 11.7
    * - ff, 3.0 V, -40 C, R low
      - 1.1745
      - 48.9
@@ -404,7 +470,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 68.1
      - 56.4
      - 80.2
-     - 9.2
+     - 8.9
    * - ff, 3.0 V, -40 C, R high
      - 1.1795
      - 45.5
@@ -413,7 +479,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 68.3
      - 56.7
      - 80.0
-     - 9.2
+     - 9.0
    * - ff, 3.6 V, 85 C, R high
      - 1.1784
      - 49.1
@@ -422,7 +488,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 54.4
      - 53.5
      - 69.0
-     - 11.3
+     - 10.9
    * - ss, 3.0 V, -40 C, R low
      - 1.1794
      - 48.9
@@ -431,7 +497,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 62.3
      - 58.2
      - 81.1
-     - 11.1
+     - 10.5
    * - ss, 3.0 V, 85 C, R low
      - 1.1765
      - 48.9
@@ -440,7 +506,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 53.3
      - 51.7
      - 81.6
-     - 12.1
+     - 11.6
    * - sf, 3.0 V, 85 C, R low
      - 1.1754
      - 39.0
@@ -449,7 +515,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 58.9
      - 54.7
      - 82.0
-     - 12.1
+     - 11.6
    * - sf, 3.6 V, -40 C, R high
      - 1.1808
      - 46.8
@@ -458,7 +524,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 54.8
      - 61.7
      - 75.5
-     - 8.7
+     - 8.6
    * - fs, 3.0 V, -40 C, R high
      - 1.1817
      - 71.4
@@ -467,7 +533,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 67.1
      - 53.4
      - 75.9
-     - 9.5
+     - 8.6
    * - fs, 3.6 V, 85 C, R low
      - 1.1684
      - no figure
@@ -476,7 +542,7 @@ crossings of the specification's ranges; fs_hot is fs, 3.6 V, 85 C, low R):
      - 55.0
      - 51.0
      - 67.1
-     - 10.6
+     - 9.6
 
 Every crossing works and keeps its overshoot below 1.1 %, with one miss. At fs
 (fast PMOS, slow NMOS) and 85 C pair 1's on-side drain comes within 0.04 V of
@@ -488,12 +554,15 @@ margin, but the 1 us supply ramp then settles in 20.2 us at slow on the
 schematic), W=30 with a stronger start device (L=10: 19.3 us, no room for
 extraction) and W=40 (0.18 V, 23 us). The wider loads slow the charging of the
 load nodes, which sets the ramp time. The case is listed as unmet. fs at -40 C
-gives 71.4 ppm/C, inside the limit and above the 60 ppm/C target.
+gives 71.4 ppm/C, inside the limit and above the 60 ppm/C target. The
+wake-up column was run again after the start-up change of "Wake-up after a
+short PD pulse" (the wakeup bench at each crossing); the other columns are
+from the run before that change, which does not act on a settled bias.
 
 **Wake-up with pair 1 offset by 3 sigma** (`make offset`, slow corner,
 schematic, +-1.7 mV on xm1a, 3 sigma of a W=58 L=16 pair): VREF 1.1914 and
-1.1773 V against 1.1844 V without offset, wake-up 11.2 us both, peaks 0.04 %
-above final. The deck first still carried pair 1's earlier W=70 in its
+1.1773 V against 1.1844 V without offset, wake-up 10.6 and 10.5 us, peaks
+0.06 % above final. The deck first still carried pair 1's earlier W=70 in its
 threshold term and its 1.5 mV step, which is 2.7 sigma for W=58. Both now
 follow the drawn width.
 
@@ -518,12 +587,17 @@ edges over 10.5 ms. VREF moves 1.87 mV/V between the 3.0 V and 3.6 V levels,
 the settled levels span 1.12 mV, and VREF never falls below 1.1839 V. The
 model carries only the static supply term, so the steps show no transient.
 
-**PD toggle train on the model** (`make model-records`, model fitted at slow
-on the schematic): eleven wake-ups, after off-times of 100 ns to 10 us and a
-first one from a long power-down, each with 40 us on. They settle to 0.5 % in
-8.2 to 11.3 us; the shortest follow the shortest off-times, whose bias node
-has not fully discharged. The model has no overshoot mechanism, so the PD
-pulse row on the transistors stands for that figure.
+**PD toggle train, model and transistors** (`make model-records`, model
+fitted at slow on the schematic, the same train on the schematic): eleven
+wake-ups, after off-times of 100 ns to 10 us and a first one from a long
+power-down, each with 40 us on. The transistors settle to 0.5 % in 7.7 to
+8.8 us after the off-times and in 10.5 us after the long power-down, the model
+in 7.9 to 8.7 us and 10.4 us, at most 0.30 us apart on any wake-up. The
+transistors peak 0.34 % above final; the model has no overshoot mechanism, so
+the PD pulse row on the transistors stands for that figure. Before the
+start-up change the model gave 8.2 to 11.3 us on this train, the shortest
+after the shortest off-times, while the transistors took up to 20.6 us after
+a 0.5 us pulse at slow (extracted core).
 
 Layout
 ------
@@ -585,6 +659,22 @@ it. Both widths are now 0.025 (exp(-20)).
 from the first sample after the PD edge, so the settling function found the
 edge outside its data and the record failed. Each window now starts 100 ns
 before its edge.
+
+**The model woke too soon after short off-times.** Once the bias restarted
+after a pulse of any length, the transistors woke sooner after a short
+power-down than after a long one (8.4 us after 100 ns, 11.7 us from a long
+one at slow, extracted core), because the pnp emitters and the pairs' sources
+keep their charge. A first model let its core node keep part of its value
+through the power-down and restart from it. Fitted to the 1 us pulse, it woke
+1.5 us before the transistors after 100 ns and 1.4 us after them at 10 us
+(PD train, slow, schematic): the restart from a held value shortens the
+settling by a logarithm, while the transistors' lead changes little between
+0.1 and 10 us. The model now starts the core earlier by hold_gain times a held
+state, which follows the core while it runs, keeps its value while the bias
+starts and leaks away with tau_hold in power-down; on the train the two are at
+most 0.30 us apart. The held state still moves the wake-up from a long
+power-down a little, so the flow tunes t_delay and hold_gain in turn until
+both wake-ups are within 2 %.
 
 **Transfer points are gated.** A loop that rails under the test current would
 still give points for the pair fits, so each point must have delta VBE within

@@ -2,6 +2,7 @@
 """sisgap model bench: block benches at the corner, the fit, then the model against the transistors."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -22,10 +23,13 @@ LOAD = 10e-12
 SUPPLY_STEP = 0.3
 WORKERS = 3
 TIMEOUT = 1200
+PULSE = 1e-6
+VREF_BAND = (1.15, 1.27)
+HOLD_RANGE = (-0.45, 0.45)
 
 PARAMETERS = ["t0", "vg0", "vbe0", "eta", "nf", "v1_0", "v1_exp", "v1_curve", "v2_0", "v2_exp", "v2_curve", "ratio",
               "offset_0", "offset_1", "supply_gain", "vdd_0", "idd_0", "idd_1", "ipd",
-              "t_delay", "tau_core", "a0", "f_unity", "r_out"]
+              "t_delay", "tau_core", "hold_gain", "a0", "f_unity", "r_out"]
 
 
 class BenchError(RuntimeError):
@@ -116,6 +120,7 @@ def run_benches(corner):
         "tempco": ("tempco", {}),
         "supply": ("supply", {}),
         "wakeup": ("wakeup", {}),
+        "pdpulse": ("pdpulse", {}),
         "buffer_loop": ("buffer_loop", {}),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -125,7 +130,7 @@ def run_benches(corner):
 
 
 def fit_corner(corner, results, other):
-    parameters = {"t0": fit.T0, "vdd_0": corner.vdd}
+    parameters = {"t0": fit.T0, "vdd_0": corner.vdd, "hold_gain": 0.0}
     report = {}
     figures = {name: result[0] for name, result in results.items()}
     folders = {name: result[1] for name, result in results.items()}
@@ -162,6 +167,7 @@ def fit_corner(corner, results, other):
     half = measure.crossing(time, vref_wake, 0.5 * vref_wake[-1], rising=True) - edge
     parameters.update(fit.fit_wake(half, figures["wakeup"]["t_wake_us"] * 1e-6))
     report["t_wake_us"] = figures["wakeup"]["t_wake_us"]
+    report["t_wake_pulse_us"] = figures["pdpulse"]["t_wake_us"]
 
     for name in ("vbe_residual_mv", "dvbe_residual_mv", "pair_residual_mv"):
         report[name] *= 1e3
@@ -204,6 +210,15 @@ def model_wakeup(folder, parameters, vdd):
     return measure.settling_time(time, vref, measure.midpoint_crossing(time, pd, rising=False))
 
 
+# the pdpulse deck's PD waveform at its default pulse of 1 us
+def model_pdpulse(folder, parameters, vdd, pulse=PULSE):
+    edges = f"0 {vdd} 2u {vdd} 2.01u 0 40u 0 40.01u {vdd} {40e-6 + pulse:g} {vdd} {40.01e-6 + pulse:g} 0"
+    ngspice(folder / "model_pdpulse",
+            model_deck("sisgap model after a PD pulse", parameters, vdd,
+                       [f"tran 10n {80e-6 + pulse:g}"], "pdpulse.dat v(vref) v(pd)", pd=f"pwl({edges})"))
+    return measure.measure("pdpulse", folder / "model_pdpulse")["t_wake_us"] * 1e-6
+
+
 # the bias node and the buffer round the corners of the fitted delay, so the
 # delay is moved by secant steps until the model's own wake-up is within 2 %
 def tune_wake(folder, parameters, vdd, target):
@@ -226,7 +241,37 @@ def tune_wake(folder, parameters, vdd, target):
     raise BenchError(f"model wake-up still {miss * 1e6:.2f} us from the transistors' after six steps")
 
 
-# records too long for the transistors: supply steps over 10 ms and a PD toggle train
+# hold_gain moves the start of the core, and a larger one wakes sooner after a
+# short power-down, so it is bisected until the model's wake-up after the
+# pulse is within 2 % of the transistors'
+def tune_hold(folder, parameters, vdd, target):
+    low, high = HOLD_RANGE
+    for _ in range(16):
+        parameters["hold_gain"] = (low + high) / 2
+        wake = model_pdpulse(folder, parameters, vdd)
+        if abs(wake - target) <= 0.02 * target:
+            return
+        if wake > target:
+            low = parameters["hold_gain"]
+        else:
+            high = parameters["hold_gain"]
+    raise BenchError(f"model wake-up after the pulse still {(wake - target) * 1e6:.2f} us from the transistors' "
+                     f"at hold_gain {parameters['hold_gain']:.3f}")
+
+
+# hold_gain also moves the wake-up from a long power-down a little, so the two
+# are tuned in turn until both hold
+def tune_wakeups(folder, parameters, vdd, target, target_pulse):
+    for _ in range(3):
+        tune_wake(folder, parameters, vdd, target)
+        tune_hold(folder, parameters, vdd, target_pulse)
+        if abs(model_wakeup(folder, parameters, vdd) - target) <= 0.02 * target:
+            return
+    raise BenchError("model wake-ups after a long and a short power-down do not both hold after three rounds")
+
+
+# records: supply steps over 10 ms, too long for the transistors, and a PD
+# toggle train on the model and the transistors
 SUPPLY_LEVELS = [3.3, 3.6, 3.0, 3.3, 3.0, 3.6, 3.3]
 PD_OFF_WIDTHS = [0.1e-6, 0.2e-6, 1e-6, 5e-6, 10e-6, 0.1e-6, 0.2e-6, 1e-6, 5e-6, 10e-6]
 PD_ON_TIME = 40e-6
@@ -263,7 +308,7 @@ def record_steps(folder, parameters):
     return {"line_mv_per_v": line * 1e3, "vref_spread_mv": spread * 1e3, "vref_min_v": min(vref[len(vref) // 10:])}
 
 
-def record_pdtrain(folder, parameters, vdd):
+def pdtrain_waveform(vdd):
     edge, time_now = 10e-9, 5e-6
     points = [f"0 {vdd}", f"{time_now:g} {vdd}", f"{time_now + edge:g} 0"]
     falls = [time_now + edge / 2]
@@ -273,21 +318,63 @@ def record_pdtrain(folder, parameters, vdd):
         time_now += width
         points += [f"{time_now:g} {vdd}", f"{time_now + edge:g} 0"]
         falls.append(time_now + edge / 2)
-    stop = time_now + PD_ON_TIME
-    ngspice(folder / "record_pdtrain",
-            model_deck("sisgap model, PD toggle train", parameters, vdd,
-                       [f"tran 10n {stop:g}"], "pdtrain.dat v(vref) v(pd)", pd=f"pwl({' '.join(points)})"))
-    time, vref, _ = fit.read_table(folder / "record_pdtrain" / "pdtrain.dat", 3)
+    return f"pwl({' '.join(points)})", falls, time_now + PD_ON_TIME
 
-    # each wake-up judged within its own on-time, against the value at its end
+
+# each wake-up judged within its own on-time, against the value at its end
+def train_wakes(path, falls):
+    time, vref, _ = fit.read_table(path, 3)
+    if not VREF_BAND[0] <= vref[-1] <= VREF_BAND[1]:
+        raise BenchError(f"{path}: VREF ends at {vref[-1]:.4f} V, outside {VREF_BAND[0]} to {VREF_BAND[1]} V")
     wakes, overshoots = [], []
     for fall in falls:
         window = [(t, v) for t, v in zip(time, vref) if fall - 0.1e-6 <= t <= fall + PD_ON_TIME - 0.1e-6]
         times, values = [t for t, _ in window], [v for _, v in window]
         wakes.append(measure.settling_time(times, values, fall))
         overshoots.append(measure.overshoot_pct(times, values))
-    return {"wake_worst_us": max(wakes) * 1e6, "wake_best_us": min(wakes) * 1e6,
-            "overshoot_worst_pct": max(overshoots), "wakeups": len(wakes)}
+    return wakes, overshoots
+
+
+# the same train on the model and on the transistors
+def record_pdtrain(corner, folder, parameters):
+    pd, falls, stop = pdtrain_waveform(corner.vdd)
+    ngspice(folder / "record_pdtrain",
+            model_deck("sisgap model, PD toggle train", parameters, corner.vdd,
+                       [f"tran 10n {stop:g}"], "pdtrain.dat v(vref) v(pd)", pd=pd))
+    model_wakes, model_overshoots = train_wakes(folder / "record_pdtrain" / "pdtrain.dat", falls)
+
+    ngspice(folder / "record_pdtrain_transistors", "\n".join([
+        "sisgap PD toggle train",
+        corner.header,
+        f".include {corner.netlist}",
+        f".include {ROOT / 'cells' / 'sisgap.spice'}",
+        f"vdd vdd 0 {corner.vdd}",
+        f"vpd pdin 0 {pd}",
+        "rpd pdin pd 1k",
+        "xdut vdd 0 pd vref sisgap",
+        f"cload vref 0 {LOAD}",
+        ".control",
+        "save v(vref) v(pd)",
+        f"tran 10n {stop:g}",
+        "linearize",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata pdtrain.dat v(vref) v(pd)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    wakes, overshoots = train_wakes(folder / "record_pdtrain_transistors" / "pdtrain.dat", falls)
+
+    (folder / "pdtrain.dat").write_text(
+        "off_time_us wake_model_us wake_transistors_us\n"
+        + "".join(f"{off * 1e6:g} {m * 1e6:.3f} {t * 1e6:.3f}\n"
+                  for off, m, t in zip([math.inf] + PD_OFF_WIDTHS, model_wakes, wakes)))
+    return {"model_wake_worst_us": max(model_wakes) * 1e6, "model_wake_best_us": min(model_wakes) * 1e6,
+            "model_overshoot_worst_pct": max(model_overshoots),
+            "wake_worst_us": max(wakes) * 1e6, "wake_best_us": min(wakes) * 1e6,
+            "overshoot_worst_pct": max(overshoots),
+            "wake_difference_worst_us": max(abs(m - t) for m, t in zip(model_wakes, wakes)) * 1e6,
+            "wakeups": len(wakes)}
 
 
 def main():
@@ -307,12 +394,12 @@ def main():
         corner = Corner(folder, header, netlist, vdd)
         results, other = run_benches(corner)
         parameters, report = fit_corner(corner, results, other)
-        tune_wake(folder, parameters, vdd, report["t_wake_us"] * 1e-6)
+        tune_wakeups(folder, parameters, vdd, report["t_wake_us"] * 1e-6, report["t_wake_pulse_us"] * 1e-6)
         fit.write_parameters(folder / "model.params", parameters)
         if options.record == "steps":
             figures = record_steps(folder, parameters)
         elif options.record == "pdtrain":
-            figures = record_pdtrain(folder, parameters, vdd)
+            figures = record_pdtrain(corner, folder, parameters)
         else:
             figures = compare(folder, parameters, report, vdd)
     except (BenchError, fit.FitError, ValueError, KeyError, OSError) as problem:
@@ -339,6 +426,8 @@ def compare(folder, parameters, report, vdd):
         "model_tc_ppm": measure.box_tempco_ppm(celsius, model),
         "model_t_wake_us": model_wakeup(folder, parameters, vdd) * 1e6,
         "t_wake_us": report["t_wake_us"],
+        "model_t_wake_pulse_us": model_pdpulse(folder, parameters, vdd) * 1e6,
+        "t_wake_pulse_us": report["t_wake_pulse_us"],
         "vbe_fit_residual_mv": report["vbe_residual_mv"],
         "dvbe_fit_residual_mv": report["dvbe_residual_mv"],
         "pair_fit_residual_mv": report["pair_residual_mv"],

@@ -6,7 +6,7 @@
 module sisgap(VDD, VSS, PD, VREF);
   inout VDD, VSS, PD, VREF;
   electrical VDD, VSS, PD, VREF;
-  electrical bias, core, stage;
+  electrical bias, core, stage, held;
 
   // vbe1(T) = vg0 - (vg0 - vbe0) T/t0 - eta VT ln(T/t0)
   parameter real t0 = 300.15 from (0:inf);
@@ -42,10 +42,20 @@ module sisgap(VDD, VSS, PD, VREF);
   // pd input: trip point as a fraction of VDD
   parameter real pd_trip = 0.44 from (0:1);
 
-  // wake-up: bias start delay, core settling, power-down discharge
+  // wake-up: bias start delay, core settling, and the share of the delay that
+  // the core saves when it wakes with its nodes still charged, all fitted
   parameter real t_delay = 3e-6 from (0:inf);
   parameter real tau_core = 1.5e-6 from (0:inf);
-  parameter real tau_off = 0.1e-6 from (0:inf);
+  parameter real hold_gain = 0.0 from (-0.45:0.45);
+
+  // the PD switches empty the bias within a few tens of ns
+  parameter real tau_off = 20e-9 from (0:inf);
+
+  // the charge that the core keeps through a power-down leaks away over tens
+  // of us. not fitted: at slow the transistors' lead over a wake-up from a long
+  // power-down shrinks by about 40 % from a 1 us to a 10 us off-time, and by
+  // 70 % at 100 us
+  parameter real tau_hold = 20e-6 from (0:inf);
 
   // buffer: dc gain, unity-gain frequency, slew rate and open-loop output resistance
   parameter real a0 = 1e4 from (1:inf);
@@ -85,11 +95,18 @@ module sisgap(VDD, VSS, PD, VREF);
     I(bias) <+ V(bias) - enable;
     I(bias) <+ tau_bias * ddt(V(bias));
 
-    // core starts once the bias has crossed one half; the step is sharp enough
-    // to leave no offset on vref once the bias has settled
-    start = 1.0 / (1.0 + exp(-(V(bias) - 0.5) / 0.025));
+    // core starts once the bias has crossed one half, or earlier by hold_gain
+    // of what the core holds; the step is sharp enough to leave no offset on
+    // vref once the bias has settled
+    start = 1.0 / (1.0 + exp(-(V(bias) - 0.5 + hold_gain * V(held)) / 0.025));
     I(core) <+ V(core) - start * vstatic;
     I(core) <+ (tau_off + (tau_core - tau_off) * start) * ddt(V(core));
+
+    // what the core holds: it follows the core's share of its final value
+    // while the bias runs, keeps its value while the bias starts, and leaks
+    // away with tau_hold in power-down
+    I(held) <+ start * (V(held) - V(core) / max(vstatic, 0.5)) + (1.0 - enable) * V(held) * tau_core / tau_hold;
+    I(held) <+ tau_core * ddt(V(held));
 
     // buffer: one-pole transconductor with its slew limit, then its output resistance
     gm = 2.0 * `M_PI * f_unity * c1;

@@ -17,7 +17,7 @@ PARAMETERS = {
     "t0": fit.T0, "vg0": 1.104, "vbe0": 0.678, "eta": 5.46, "nf": 1.013,
     "v1_0": 0.1916, "v1_exp": 0.432, "v1_curve": -0.1, "v2_0": 0.945, "v2_exp": 0.618, "v2_curve": -0.3,
     "ratio": 1.0, "offset_0": 6e-5, "offset_1": 2e-7, "supply_gain": 2e-3, "vdd_0": 3.3,
-    "idd_0": 45e-6, "idd_1": 2e-8, "ipd": 30e-9, "t_delay": 4e-6, "tau_core": 1.2e-6,
+    "idd_0": 45e-6, "idd_1": 2e-8, "ipd": 30e-9, "t_delay": 4e-6, "tau_core": 1.2e-6, "hold_gain": 0.3,
     "a0": 4.7e5, "f_unity": 6.4e5, "r_out": 2.0e3,
 }
 
@@ -84,6 +84,39 @@ def test_wakeup_follows_delay(tmp_path, osdi, delay):
     assert half == pytest.approx(delay + PARAMETERS["tau_core"] * 0.693, rel=0.25)
     assert measure.settling_time(time, vref, edge) > half
     assert measure.overshoot_pct(time, vref) < 0.5
+
+
+# with hold_gain the core starts early by what it held, which leaks away over
+# a long power-down; with none the wake-up after a pulse is that from a long one
+def test_wakeup_after_pulse(tmp_path, osdi):
+    flow.OSDI = osdi
+    long_wake = flow.model_wakeup(tmp_path / "long", PARAMETERS, 3.3)
+    wakes = {gain: flow.model_pdpulse(tmp_path / f"gain_{gain:g}", PARAMETERS | {"hold_gain": gain}, 3.3)
+             for gain in (-0.2, 0.0, 0.2, 0.4)}
+    assert wakes[0.0] == pytest.approx(long_wake, rel=0.02)
+    assert wakes[-0.2] > wakes[0.0] > wakes[0.2] > wakes[0.4]
+    assert wakes[0.4] < long_wake - 0.5 * PARAMETERS["t_delay"]
+    leaked = flow.model_pdpulse(tmp_path / "leaked", PARAMETERS | {"hold_gain": 0.4}, 3.3, pulse=40e-6)
+    assert wakes[0.4] < leaked < long_wake
+
+
+# the bisection finds the hold_gain that gave a known wake-up
+def test_tune_hold(tmp_path, osdi):
+    flow.OSDI = osdi
+    target = flow.model_pdpulse(tmp_path / "target", PARAMETERS | {"hold_gain": 0.25}, 3.3)
+    parameters = PARAMETERS | {"hold_gain": 0.0}
+    flow.tune_hold(tmp_path, parameters, 3.3, target)
+    assert flow.model_pdpulse(tmp_path / "check", parameters, 3.3) == pytest.approx(target, rel=0.02)
+    assert parameters["hold_gain"] == pytest.approx(0.25, abs=0.05)
+
+
+# a wake-up after the pulse that no hold_gain reaches cannot be fitted
+@pytest.mark.parametrize("scale", [0.2, 3.0], ids=["too_fast", "too_slow"])
+def test_tune_hold_out_of_reach(tmp_path, osdi, scale):
+    flow.OSDI = osdi
+    target = scale * flow.model_wakeup(tmp_path / "long", PARAMETERS, 3.3)
+    with pytest.raises(flow.BenchError):
+        flow.tune_hold(tmp_path, dict(PARAMETERS), 3.3, target)
 
 
 # flow pieces

@@ -28,9 +28,10 @@ with the res_xhigh_po carrying about 5 % of the loop current, so the resistor's
 sheet spread and real temperature coefficient move the current only a little.
 The tails run from their own gate line (vbt) near 0.1 V overdrive, set by a
 reference whose drain sits where the tails' drains sit, for headroom at 3.0 V
-and -40 C and for supply rejection. On a wake-up the core's load nodes stay
-shorted until pair 1's current has arrived, so the output approaches its final
-value from below.
+and -40 C and for supply rejection. The bias's start-up node is held at VDD in
+power-down, so the bias restarts alike after a PD pulse of any length. On a
+wake-up the core's load nodes stay shorted until pair 1's current has arrived,
+so the output approaches its final value from below.
 
 ## Results
 
@@ -88,8 +89,8 @@ mismatch samples (`make mismatch`, sigma 5.37 mV on the schematic), each
 block's benches at ten crossings of process, supply, temperature and resistor
 (`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`),
 the supply held at 2.7 V (`make hold`), the PD input's trip point (`make
-pd-trip`), and, on the fitted model, supply steps over 10.5 ms and a train of
-PD wake-ups (`make model-records`).
+pd-trip`), supply steps over 10.5 ms on the fitted model, and a train of PD
+wake-ups on the fitted model and the transistors (`make model-records`).
 
 ## Measurement
 
@@ -166,7 +167,7 @@ below:
 
 `.ci/run` installs what the project uses and calls `make test`, which must
 finish within 20 minutes on 8 cores. The sign-off prints the time of each of
-its checks; the model bench, which runs eight transistor benches at each
+its checks; the model bench, which runs nine transistor benches at each
 corner before the model, and the two planted faults take most of it. `make blocks` runs the block benches (pnp pair, realised gain, bias
 law in both resistor modes) at every corner, and `make records` the runs
 recorded outside CI.

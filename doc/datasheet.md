@@ -135,20 +135,25 @@ nf·VT·ln(64), pair 1's transfer tanh(ΔVBE/v1) returned through pair 2's
 square law at x = X/v2, G = X/ΔVBE, VREF = VBE1 + G·ΔVBE plus the buffer
 offset and a supply term. The overdrives v1 and v2 follow a power law of T
 whose exponent runs with ln(T/t0). PD wakes the model through a bias delay
-and the core's settling, the buffer is a one-pole stage with its slew limit
-and open-loop output resistance into the load, and the supply current is
-modelled enabled and powered down. It uses `ddt` only. It is valid from 3.0
+and the core's settling. After a short power-down the core starts earlier by
+what it still holds (hold_gain), which leaks away over tens of microseconds
+(tau_hold). The buffer is a one-pole stage with its slew limit and open-loop
+output resistance into the load, and the supply current is modelled enabled
+and powered down. It uses `ddt` only. It is valid from 3.0
 to 3.6 V and -40 to 85 C. It has no noise and no fast supply coupling.
 
-`model/fit.py` takes every parameter from the block benches at the corner
-(`python3 model/flow.py`, the model bench of signoff/sisgap.toml): VBE1(T),
+`model/fit.py` takes the following parameters from the block benches at the
+corner (`python3 model/flow.py`, the model bench of signoff/sisgap.toml): VBE1(T),
 ΔVBE(T), the buffer offset and the supply current from the pnp bench, the
 supply term from the same bench one 0.3 V step away, the pair transfer curves
 from the pairs bench (a test current into Q2's emitter moves ΔVBE while the
 loop runs), the ratio m/k from the ratios bench (on the schematic, because the
 extracted core's devices lose their names), the buffer's dc gain, unity-gain
 frequency and output resistance from its loop, the power-down current from
-the supply bench, and the wake-up delay from the wake-up bench. The model is
+the supply bench, the wake-up delay and the core's settling from the wake-up
+bench, and hold_gain from the PD pulse bench at a 1 us pulse. tau_hold and
+tau_off are stated in the model with their reasons, and pd_trip, vdd_min and
+slew_rate keep their defaults. The model is
 then run over the tempco bench's temperatures and compared with the
 transistors; the largest difference is the model_vref row.
 
@@ -161,7 +166,7 @@ These runs are made by make targets and recorded in the design notes, section
 |---|---|---|---|
 | PD trip point, swept up and down | `make pd-trip` | schematic, tt, slow, cold, ss_hot, ff_rhigh_hot | 0.42 (cold) to 0.45 (ss_hot) of VDD, no hysteresis |
 | Supply steps between 3.0, 3.3 and 3.6 V over 10.5 ms | `make model-records` | model fitted at tt (schematic) | 1.87 mV/V, settled levels within 1.12 mV |
-| Eleven PD wake-ups after off-times of 100 ns to 10 us | `make model-records` | model fitted at slow (schematic) | 8.2 to 11.3 us to 0.5 % |
+| Eleven PD wake-ups after off-times of 100 ns to 10 us and a long power-down | `make model-records` | model fitted at slow, and the schematic | 7.7 to 10.5 us to 0.5 % on the transistors, 7.9 to 10.4 us on the model, at most 0.30 us apart |
 | 200 mismatch samples | `make mismatch` | schematic, tt | sigma 5.37 mV |
 | Supply held at 2.7 V | `make hold` | schematic, cold | VREF rails at 2.43 V |
 
