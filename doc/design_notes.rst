@@ -586,6 +586,8 @@ the schematic): VDD stepped between 3.3, 3.6 and 3.0 V every 1.5 ms with 1 us
 edges over 10.5 ms. VREF moves 1.87 mV/V between the 3.0 V and 3.6 V levels,
 the settled levels span 1.12 mV, and VREF never falls below 1.1839 V. The
 model carries only the static supply term, so the steps show no transient.
+The 1.87 mV/V is the model's and understates the transistors' DC line
+sensitivity at tt.
 
 **PD toggle train, model and transistors** (`make model-records`, model
 fitted at slow on the schematic, the same train on the schematic): eleven

@@ -165,7 +165,7 @@ These runs are made by make targets and recorded in the design notes, section
 | Record | Target | Source | Result |
 |---|---|---|---|
 | PD trip point, swept up and down | `make pd-trip` | schematic, tt, slow, cold, ss_hot, ff_rhigh_hot | 0.42 (cold) to 0.45 (ss_hot) of VDD, no hysteresis |
-| Supply steps between 3.0, 3.3 and 3.6 V over 10.5 ms | `make model-records` | model fitted at tt (schematic) | 1.87 mV/V, settled levels within 1.12 mV |
+| Supply steps between 3.0, 3.3 and 3.6 V over 10.5 ms | `make model-records` | model fitted at tt (schematic) | 1.87 mV/V on the model, which understates the transistors' DC line sensitivity at tt |
 | Eleven PD wake-ups after off-times of 100 ns to 10 us and a long power-down | `make model-records` | model fitted at slow, and the schematic | 7.7 to 10.5 us to 0.5 % on the transistors, 7.9 to 10.4 us on the model, at most 0.30 us apart |
 | 200 mismatch samples | `make mismatch` | schematic, tt | sigma 5.37 mV |
 | Supply held at 2.7 V | `make hold` | schematic, cold | VREF rails at 2.43 V |
