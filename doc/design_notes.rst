@@ -594,7 +594,7 @@ fitted at slow on the schematic, the same train on the schematic): eleven
 wake-ups, after off-times of 100 ns to 10 us and a first one from a long
 power-down, each with 40 us on. The transistors settle to 0.5 % in 7.7 to
 8.8 us after the off-times and in 10.5 us after the long power-down, the model
-in 7.9 to 8.7 us and 10.4 us, at most 0.30 us apart on any wake-up. The
+in 7.9 to 9.1 us and 10.6 us, at most 0.29 us apart on any wake-up. The
 transistors peak 0.34 % above final; the model has no overshoot mechanism, so
 the PD pulse row on the transistors stands for that figure. Before the
 start-up change the model gave 8.2 to 11.3 us on this train, the shortest
@@ -663,20 +663,25 @@ edge outside its data and the record failed. Each window now starts 100 ns
 before its edge.
 
 **The model woke too soon after short off-times.** Once the bias restarted
-after a pulse of any length, the transistors woke sooner after a short
-power-down than after a long one (8.4 us after 100 ns, 11.7 us from a long
-one at slow, extracted core), because the pnp emitters and the pairs' sources
-keep their charge. A first model let its core node keep part of its value
-through the power-down and restart from it. Fitted to the 1 us pulse, it woke
-1.5 us before the transistors after 100 ns and 1.4 us after them at 10 us
-(PD train, slow, schematic): the restart from a held value shortens the
-settling by a logarithm, while the transistors' lead changes little between
-0.1 and 10 us. The model now starts the core earlier by hold_gain times a held
-state, which follows the core while it runs, keeps its value while the bias
-starts and leaks away with tau_hold in power-down; on the train the two are at
-most 0.30 us apart. The held state still moves the wake-up from a long
-power-down a little, so the flow tunes t_delay and hold_gain in turn until
-both wake-ups are within 2 %.
+after a pulse of any length, the transistors woke sooner after a short power-
+down than after a long one (8.4 us after 100 ns, 11.7 us from a long one at
+slow, extracted core), because the pnp emitters and the pairs' sources keep
+their charge. A first model let its core node keep part of its value through
+the power-down and restart from it. Fitted to the 1 us pulse, it woke 1.5 us
+before the transistors after 100 ns and 1.4 us after them at 10 us (PD train,
+slow, schematic): the restart from a held value shortens the settling by a
+logarithm, while the transistors' lead changes little between 0.1 and 10 us. A
+second form lowered the core's start threshold by hold_gain times a held
+state; the held state rose during every wake-up and moved the threshold under
+it. At fast, where the transistors wake later after a short pulse and
+hold_gain is negative, a hold_gain of -0.17 moved the wake-up from a long
+power-down from 9.4 to 11.1 us, and in the copy with the planted bias fault
+the flow could not fit both, so the model bench gave no figure. The model now
+parks the bias node in power-down at hold_gain times a held state, which
+follows the core while it runs, keeps its value while the bias starts and
+leaks away with tau_hold in power-down, so the bias starts ahead or behind
+after a short power-down and the wake-up from a long one does not depend on
+hold_gain. On the train the two are at most 0.29 us apart.
 
 **Transfer points are gated.** A loop that rails under the test current would
 still give points for the pair fits, so each point must have delta VBE within

@@ -25,7 +25,7 @@ WORKERS = 3
 TIMEOUT = 1200
 PULSE = 1e-6
 VREF_BAND = (1.15, 1.27)
-HOLD_RANGE = (-0.45, 0.45)
+HOLD_RANGE = (-1.5, 0.45)
 
 PARAMETERS = ["t0", "vg0", "vbe0", "eta", "nf", "v1_0", "v1_exp", "v1_curve", "v2_0", "v2_exp", "v2_curve", "ratio",
               "offset_0", "offset_1", "supply_gain", "vdd_0", "idd_0", "idd_1", "ipd",
@@ -241,9 +241,9 @@ def tune_wake(folder, parameters, vdd, target):
     raise BenchError(f"model wake-up still {miss * 1e6:.2f} us from the transistors' after six steps")
 
 
-# hold_gain moves the start of the core, and a larger one wakes sooner after a
-# short power-down, so it is bisected until the model's wake-up after the
-# pulse is within 2 % of the transistors'
+# a larger hold_gain wakes sooner after a short power-down and leaves the
+# wake-up from a long one alone, so it is bisected until the model's wake-up
+# after the pulse is within 2 % of the transistors'
 def tune_hold(folder, parameters, vdd, target):
     low, high = HOLD_RANGE
     for _ in range(16):
@@ -257,17 +257,6 @@ def tune_hold(folder, parameters, vdd, target):
             high = parameters["hold_gain"]
     raise BenchError(f"model wake-up after the pulse still {(wake - target) * 1e6:.2f} us from the transistors' "
                      f"at hold_gain {parameters['hold_gain']:.3f}")
-
-
-# hold_gain also moves the wake-up from a long power-down a little, so the two
-# are tuned in turn until both hold
-def tune_wakeups(folder, parameters, vdd, target, target_pulse):
-    for _ in range(3):
-        tune_wake(folder, parameters, vdd, target)
-        tune_hold(folder, parameters, vdd, target_pulse)
-        if abs(model_wakeup(folder, parameters, vdd) - target) <= 0.02 * target:
-            return
-    raise BenchError("model wake-ups after a long and a short power-down do not both hold after three rounds")
 
 
 # records: supply steps over 10 ms, too long for the transistors, and a PD
@@ -394,7 +383,8 @@ def main():
         corner = Corner(folder, header, netlist, vdd)
         results, other = run_benches(corner)
         parameters, report = fit_corner(corner, results, other)
-        tune_wakeups(folder, parameters, vdd, report["t_wake_us"] * 1e-6, report["t_wake_pulse_us"] * 1e-6)
+        tune_wake(folder, parameters, vdd, report["t_wake_us"] * 1e-6)
+        tune_hold(folder, parameters, vdd, report["t_wake_pulse_us"] * 1e-6)
         fit.write_parameters(folder / "model.params", parameters)
         if options.record == "steps":
             figures = record_steps(folder, parameters)

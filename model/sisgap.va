@@ -42,11 +42,11 @@ module sisgap(VDD, VSS, PD, VREF);
   // pd input: trip point as a fraction of VDD
   parameter real pd_trip = 0.44 from (0:1);
 
-  // wake-up: bias start delay, core settling, and the share of the delay that
-  // the core saves when it wakes with its nodes still charged, all fitted
+  // wake-up: bias start delay, core settling, and the head start of the bias
+  // after a short power-down, as a share of its swing, all fitted
   parameter real t_delay = 3e-6 from (0:inf);
   parameter real tau_core = 1.5e-6 from (0:inf);
-  parameter real hold_gain = 0.0 from (-0.45:0.45);
+  parameter real hold_gain = 0.0 from (-2:0.5);
 
   // the PD switches empty the bias within a few tens of ns
   parameter real tau_off = 20e-9 from (0:inf);
@@ -89,16 +89,17 @@ module sisgap(VDD, VSS, PD, VREF);
     headroom = 1.0 / (1.0 + exp(-(supply - vdd_min) / 0.025));
     vstatic = (vbe1 + gain * dvbe + offset_0 + offset_1 * (temp - t0) + supply_gain * (supply - vdd_0)) * headroom;
 
-    // pd input; the bias node crosses one half t_delay after enable
+    // pd input; the bias node crosses one half t_delay after enable. in
+    // power-down it sits at hold_gain times what the core holds, so after a
+    // short one it starts that far ahead, or behind
     enable = 1.0 / (1.0 + exp((V(PD, VSS) - pd_trip * supply) / (0.02 * max(supply, 1.0))));
     tau_bias = tau_off + (t_delay / ln(2.0) - tau_off) * enable;
-    I(bias) <+ V(bias) - enable;
+    I(bias) <+ V(bias) - enable - (1.0 - enable) * hold_gain * V(held);
     I(bias) <+ tau_bias * ddt(V(bias));
 
-    // core starts once the bias has crossed one half, or earlier by hold_gain
-    // of what the core holds; the step is sharp enough to leave no offset on
-    // vref once the bias has settled
-    start = 1.0 / (1.0 + exp(-(V(bias) - 0.5 + hold_gain * V(held)) / 0.025));
+    // core starts once the bias has crossed one half; the step is sharp enough
+    // to leave no offset on vref once the bias has settled
+    start = enable / (1.0 + exp(-(V(bias) - 0.5) / 0.025));
     I(core) <+ V(core) - start * vstatic;
     I(core) <+ (tau_off + (tau_core - tau_off) * start) * ddt(V(core));
 
@@ -117,6 +118,6 @@ module sisgap(VDD, VSS, PD, VREF);
     I(VDD, VREF) <+ (V(stage) - V(VREF, VSS)) / r_out;
 
     // supply current
-    I(VDD, VSS) <+ ipd + (idd_0 + idd_1 * (temp - t0) - ipd) * V(bias);
+    I(VDD, VSS) <+ ipd + (idd_0 + idd_1 * (temp - t0) - ipd) * enable * max(V(bias), 0.0);
   end
 endmodule

@@ -86,11 +86,15 @@ def test_wakeup_follows_delay(tmp_path, osdi, delay):
     assert measure.overshoot_pct(time, vref) < 0.5
 
 
-# with hold_gain the core starts early by what it held, which leaks away over
-# a long power-down; with none the wake-up after a pulse is that from a long one
+# with hold_gain the bias starts ahead by what the core held, which leaks away
+# over a long power-down; with none the wake-up after a pulse is that from a
+# long one, which hold_gain leaves alone
 def test_wakeup_after_pulse(tmp_path, osdi):
     flow.OSDI = osdi
     long_wake = flow.model_wakeup(tmp_path / "long", PARAMETERS, 3.3)
+    for gain in (-1.0, 0.4):
+        moved = flow.model_wakeup(tmp_path / f"long_{gain:g}", PARAMETERS | {"hold_gain": gain}, 3.3)
+        assert moved == pytest.approx(long_wake, rel=1e-3)
     wakes = {gain: flow.model_pdpulse(tmp_path / f"gain_{gain:g}", PARAMETERS | {"hold_gain": gain}, 3.3)
              for gain in (-0.2, 0.0, 0.2, 0.4)}
     assert wakes[0.0] == pytest.approx(long_wake, rel=0.02)

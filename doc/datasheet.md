@@ -135,9 +135,9 @@ nf·VT·ln(64), pair 1's transfer tanh(ΔVBE/v1) returned through pair 2's
 square law at x = X/v2, G = X/ΔVBE, VREF = VBE1 + G·ΔVBE plus the buffer
 offset and a supply term. The overdrives v1 and v2 follow a power law of T
 whose exponent runs with ln(T/t0). PD wakes the model through a bias delay
-and the core's settling. After a short power-down the core starts earlier by
-what it still holds (hold_gain), which leaks away over tens of microseconds
-(tau_hold). The buffer is a one-pole stage with its slew limit and open-loop
+and the core's settling. After a short power-down the bias starts ahead, or
+behind, by hold_gain times what the core still holds, which leaks away over
+tens of microseconds (tau_hold). The buffer is a one-pole stage with its slew limit and open-loop
 output resistance into the load, and the supply current is modelled enabled
 and powered down. It uses `ddt` only. It is valid from 3.0
 to 3.6 V and -40 to 85 C. It has no noise and no fast supply coupling.
@@ -166,7 +166,7 @@ These runs are made by make targets and recorded in the design notes, section
 |---|---|---|---|
 | PD trip point, swept up and down | `make pd-trip` | schematic, tt, slow, cold, ss_hot, ff_rhigh_hot | 0.42 (cold) to 0.45 (ss_hot) of VDD, no hysteresis |
 | Supply steps between 3.0, 3.3 and 3.6 V over 10.5 ms | `make model-records` | model fitted at tt (schematic) | 1.87 mV/V on the model, which understates the transistors' DC line sensitivity at tt |
-| Eleven PD wake-ups after off-times of 100 ns to 10 us and a long power-down | `make model-records` | model fitted at slow, and the schematic | 7.7 to 10.5 us to 0.5 % on the transistors, 7.9 to 10.4 us on the model, at most 0.30 us apart |
+| Eleven PD wake-ups after off-times of 100 ns to 10 us and a long power-down | `make model-records` | model fitted at slow, and the schematic | 7.7 to 10.5 us to 0.5 % on the transistors, 7.9 to 10.6 us on the model, at most 0.29 us apart |
 | 200 mismatch samples | `make mismatch` | schematic, tt | sigma 5.37 mV |
 | Supply held at 2.7 V | `make hold` | schematic, cold | VREF rails at 2.43 V |
 
