@@ -427,10 +427,12 @@ against 20.3 to 23.2 us before, with peaks of 0.11 to 0.27 %.
 Runs outside CI
 ---------------
 
-**Mismatch, 200 samples** (`make mismatch`, seeds 1 to 200, schematic, tt):
-sigma 5.37 mV, mean 1.1844 V, worst sample 1.1685 V (sample 45, 15.9 mV or
-3.0 sigma below the mean), highest 1.1996 V. The 30-sample figure of the same
-cells was 4.7 mV.
+**Mismatch, 200 samples** (`make mismatch`, seeds 1 to 200, extracted core,
+tt, after the start-up change of "Wake-up after a short PD pulse", which added
+devices and so moved every seed's draws): sigma 5.59 mV, mean 1.1851 V,
+lowest sample 1.1689 V (sample 97, 16.2 mV or 2.9 sigma below the mean),
+highest 1.1973 V. The 30-sample figure of the same run's cells is 5.13 mV
+(vref_sigma row).
 
 **Mismatch by group** (30 fixed seeds each, every other device without
 mismatch, schematic, tt), VREF sigma in mV: bias 3.2 (of it the core mirror

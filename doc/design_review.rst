@@ -60,13 +60,13 @@ sign-off run of this revision, with the core drawn and extracted
      - serious
      - tail units of 2560 um2; the bias core mirror resized, which was the largest source
      - vref_sigma row; 200-sample run outside CI
-     - held: 4.96 mV (30 samples); 5.37 mV over 200 samples of the schematic
+     - held: 5.13 mV (30 samples); 5.59 mV over 200 samples of the extracted core
    * - R8
      - the off-side load node charges from tens of nA on wake-up
      - serious
      - matched assist current into both load nodes, and the load nodes shorted until pair 1's current arrives
      - wakeup row at five corners; 3-sigma offset wake-up outside CI
-     - held: 12.3 us worst; offset run 11.2 us at slow on the schematic
+     - held: 12.1 us worst; offset run 10.6 us at slow on the schematic
    * - R9
      - the bias current follows VDD through an uncascoded mirror
      - serious
@@ -84,7 +84,7 @@ sign-off run of this revision, with the core drawn and extracted
      - serious
      - pair 1's tail drain sits at pair 2's source (series device gated by e1), so both tails starve together; the tails follow a drain-matched reference
      - startup and startup_overshoot rows at 1 us and 1 ms; the 2.7 V hold at cold outside CI
-     - held: overshoot 0.11 % worst; held at 2.7 V, below the range, VREF rails at 2.43 V (recorded)
+     - held: overshoot 0.10 % worst; held at 2.7 V, below the range, VREF rails at 2.43 V (recorded)
    * - R12
      - Q1's current is not a headroom lever
      - serious
@@ -108,13 +108,13 @@ sign-off run of this revision, with the core drawn and extracted
      - serious
      - the PD-gated input device is long and has a series limiter
      - ipd_vih row at fast, PD at 0.7 VDD
-     - held: 34.9 nA
+     - held: 35.1 nA
    * - R16
      - VREF overshoots on wake-up and after PD pulses
      - serious
      - load-node equaliser, gain stage load on the tail line, three Miller units, load nodes discharged in power-down, new buffer that cannot pull VREF up on its own
      - wakeup_overshoot and pdpulse_overshoot rows
-     - held: 0.40 % and 0.83 % worst
+     - held: 0.24 % and 1.08 % worst
    * - R17
      - the restart bench did not force the state it names
      - serious
@@ -133,6 +133,12 @@ sign-off run of this revision, with the core drawn and extracted
      - the steps were numerical (reltol 1e-3); the temperature benches run at 1e-5 and give no figure for a second difference above 0.5 mV or a point where VREF differs from VBG by more than 5 mV
      - tempco and tempco_rtc gates
      - held: largest step 0.1 mV
+   * - PD pulse
+     - after a PD pulse of 0.1 to 5 us the start node stayed low: wake-up 21.6 us at cold
+     - serious
+     - start held at VDD in power-down, released earlier
+     - pdpulse_wakeup row
+     - held: 10.6 us worst
    * - minor
      - small pnp at 4 uA adds high injection to delta VBE
      - minor
@@ -162,7 +168,7 @@ sign-off run of this revision, with the core drawn and extracted
      - minor
      - 200-sample run outside CI (make mismatch)
      - design notes
-     - run: 5.37 mV, worst sample 3.0 sigma
+     - run: 5.59 mV, worst sample 2.9 sigma
    * - minor
      - the permanent assist raises the m mirror's mismatch share, and the folding parts were missing from the table
      - minor

@@ -35,8 +35,9 @@ so the output approaches its final value from below.
 
 ## Results
 
-Figures from the sign-off run of this revision, `make signoff` (both
-configurations), table in build/signoff/sisgap/spec/table.md. The core is
+Figures from the sign-off run at revision eed7033, whose circuits, benches and
+model this revision keeps (`make signoff`, both configurations), table in
+build/signoff/sisgap/spec/table.md. The core is
 drawn and its extracted netlist (capacitance only) replaces its schematic in
 every bench; the bias, gain stage and buffer are schematics with junction areas
 and estimated wire loads. The five corners are those of the specification's
@@ -49,16 +50,17 @@ lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
 | VREF | 1.17 to 1.25 V at tt, 1.15 to 1.27 V | 1.1845 V | 1.1716 V, hot | extracted core |
 | Temperature coefficient, box, -40 to 85 C | 75 ppm/C | 43.5 | 52.6, fast | extracted core |
 | Temperature coefficient, resistor coefficient restored (own row) | 75 ppm/C | 39.2 | 45.3, cold | extracted core |
-| VREF sigma, 30 mismatch samples | 10 mV | 4.96 mV | | extracted core |
+| VREF sigma, 30 mismatch samples | 10 mV | 5.13 mV | | extracted core |
 | PSRR at 1 kHz | 45 dB | 49.7 dB | 49.6 dB, hot | extracted core |
-| Wake-up to 0.5 % into 10 pF | 20 us | 10.5 us | 12.3 us, slow | extracted core |
-| Wake-up overshoot (own row) | 5 % | 0.11 % | 0.40 %, fast | extracted core |
-| Overshoot after a PD pulse of 100 ns to 5 us (own row) | 5 % | 0.22 % | 0.83 %, fast, 100 ns | extracted core |
-| Start-up after a 1 us or 1 ms supply ramp | 20 us | 13.4 us | 18.9 us, slow, 1 us | extracted core |
-| Start-up overshoot once VDD has passed 3.0 V (own row) | 5 % | 0.06 % | 0.11 %, fast | extracted core |
+| Wake-up to 0.5 % into 10 pF | 20 us | 10.3 us | 12.1 us, cold | extracted core |
+| Wake-up overshoot (own row) | 5 % | 0.10 % | 0.24 %, fast | extracted core |
+| Wake-up after a PD pulse of 100 ns to 5 us (own row) | 20 us | 9.7 us | 10.6 us, fast, 100 ns | extracted core |
+| Overshoot after a PD pulse of 100 ns to 5 us (own row) | 5 % | 0.74 % | 1.08 %, fast, 100 ns | extracted core |
+| Start-up after a 1 us or 1 ms supply ramp | 20 us | 13.9 us | 17.8 us, slow, 1 us | extracted core |
+| Start-up overshoot once VDD has passed 3.0 V (own row) | 5 % | 0.06 % | 0.10 %, fast | extracted core |
 | Supply current | 60 uA | 45.1 uA | | extracted core |
-| Power-down current, fast, 85 C, PD at VDD | 200 nA | | 27.5 nA | extracted core |
-| Power-down current, fast, 85 C, PD at VIH (own row) | 200 nA | | 34.9 nA | extracted core |
+| Power-down current, fast, 85 C, PD at VDD | 200 nA | | 27.7 nA | extracted core |
+| Power-down current, fast, 85 C, PD at VIH (own row) | 200 nA | | 35.1 nA | extracted core |
 | Phase margin, core loop | 45 deg | 52.5 | 48.3, hot | extracted core |
 | Phase margin, buffer into 10 pF | 45 deg | 77.2 | 69.3, fast | extracted core |
 | Tail saturation margin over -40 to 85 C (own row) | 0.1 V | 0.53 V | 0.148 V, cold | extracted core |
@@ -85,7 +87,7 @@ stage, so there is no logic bench, no logic flow and no logic fault.
 
 Runs outside CI, recorded with their figures in the design notes, section
 "Runs outside CI": 200
-mismatch samples (`make mismatch`, sigma 5.37 mV on the schematic), each
+mismatch samples (`make mismatch`, sigma 5.59 mV on the extracted core), each
 block's benches at ten crossings of process, supply, temperature and resistor
 (`make crossings`), a wake-up with pair 1 offset by 3 sigma (`make offset`),
 the supply held at 2.7 V (`make hold`), the PD input's trip point (`make
@@ -191,9 +193,9 @@ The project needs `signoff`, the machine's sign-off command, with ngspice,
 Magic, Netgen, KLayout, OpenVAF and the sky130A kit under `$PDK_ROOT`, and a Python
 with KLayout's module in `$PYTHON_EXE` (`.ci/run` installs it from PyPI where
 it is missing). The last line of a sign-off run is its verdict, and only
-SIGNOFF PASS is signed off. This revision ends in SIGNOFF PASS for the core's
-configuration and SIGNOFF OPEN for the macro's: everything that fails is on the
-pending list.
+SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS at
+revision eed7033 (`make signoff`); the stretch misses and the other open
+items are on the pending list.
 
 ## Layout of the project
 

@@ -87,24 +87,25 @@ Rows marked "own row" are the project's own checks beside the specification's.
 | VREF (V) | every corner, 10 pF | 1.1716 | 1.1845 | 1.1845 | at least 1.1500 and at most 1.2700 | extracted core |
 | Temperature coefficient, box (ppm/C) | -40 to 85 C | 39.0 | 43.5 | 52.6 | at most 75.0 | extracted core |
 | Temperature coefficient, resistor coefficient restored (ppm/C) | -40 to 85 C | 34.9 | 39.2 | 45.3 | at most 75.0 (own row) | extracted core |
-| VREF standard deviation (mV) | tt, 30 mismatch samples |  | 4.96 |  | at most 10.00 | extracted core |
+| VREF standard deviation (mV) | tt, 30 mismatch samples |  | 5.13 |  | at most 10.00 | extracted core |
 | PSRR (dB) | 1 kHz | 49.6 | 49.7 | 62.6 | at least 45.0 | extracted core |
-| Wake-up to 0.5 % (us) | PD falling, 10 pF | 9.1 | 10.5 | 12.3 | at most 20.0 | extracted core |
-| Wake-up overshoot (%) | PD falling, 10 pF | 0.02 | 0.11 | 0.40 | at most 5.00 (own row) | extracted core |
-| Overshoot after a PD pulse (%) | worst of pulses of 100 ns to 5 us | 0.00 | 0.22 | 0.83 | at most 5.00 (own row) | extracted core |
-| Start-up to 0.5 % after the ramp (us) | VDD ramp of 1 us | 10.6 | 13.4 | 18.9 | at most 20.0 | extracted core |
+| Wake-up to 0.5 % (us) | PD falling, 10 pF | 9.4 | 10.3 | 12.1 | at most 20.0 | extracted core |
+| Wake-up overshoot (%) | PD falling, 10 pF | 0.02 | 0.10 | 0.24 | at most 5.00 (own row) | extracted core |
+| Wake-up after a PD pulse (us) | pulses of 100 ns to 5 us, 10 pF | 8.4 | 9.7 | 10.6 | at most 20.0 (own row) | extracted core |
+| Overshoot after a PD pulse (%) | worst of pulses of 100 ns to 5 us | 0.13 | 0.74 | 1.08 | at most 5.00 (own row) | extracted core |
+| Start-up to 0.5 % after the ramp (us) | VDD ramp of 1 us | 11.7 | 13.9 | 17.8 | at most 20.0 | extracted core |
 | Start-up to 0.5 % after the ramp (us) | VDD ramp of 1 ms | 0.0 | 0.0 | 0.0 | at most 20.0 | extracted core |
-| Start-up overshoot (%) | from VDD = 3.0 V on | 0.00 | 0.06 | 0.11 | at most 5.00 (own row) | extracted core |
+| Start-up overshoot (%) | from VDD = 3.0 V on | 0.00 | 0.06 | 0.10 | at most 5.00 (own row) | extracted core |
 | Supply current, enabled (uA) | tt |  | 45.1 |  | at most 60.0 | extracted core |
-| Supply current, power-down (nA) | fast, PD at VDD |  |  | 27.5 | at most 200.0 | extracted core |
-| Supply current, power-down (nA) | fast, PD at 0.7 VDD |  |  | 34.9 | at most 200.0 (own row) | extracted core |
+| Supply current, power-down (nA) | fast, PD at VDD |  |  | 27.7 | at most 200.0 | extracted core |
+| Supply current, power-down (nA) | fast, PD at 0.7 VDD |  |  | 35.1 | at most 200.0 (own row) | extracted core |
 | Output noise (uVrms) | tt, 10 Hz to 100 kHz |  | 200.6 |  | at most 200.0 (stretch) | extracted core, .noise |
 | Phase margin, core loop (deg) | every corner | 48.3 | 52.5 | 59.9 | at least 45.0 | extracted core |
 | Phase margin, buffer (deg) | 10 pF | 69.3 | 77.2 | 81.8 | at least 45.0 | extracted core |
 | Model against transistors, VREF (mV) | -40 to 85 C | 0.17 | 0.39 | 0.50 | at most 3.00 | model and extracted core |
 | Temperature coefficient of the model, box (ppm/C) | -40 to 85 C | 39.9 | 42.8 | 52.7 | at most 75.0 (own row) | model |
 
-Run: signoff run signoff/sisgap.toml of 2026-12-25 at revision 22442ca, verdict SIGNOFF PASS, values from its spec/values.csv.
+Run: signoff run signoff/sisgap.toml of 2026-12-26 at revision eed7033, verdict SIGNOFF PASS, values from its spec/values.csv.
 <!-- end of generated table -->
 
 ## Typical curves
@@ -167,7 +168,7 @@ These runs are made by make targets and recorded in the design notes, section
 | PD trip point, swept up and down | `make pd-trip` | schematic, tt, slow, cold, ss_hot, ff_rhigh_hot | 0.42 (cold) to 0.45 (ss_hot) of VDD, no hysteresis |
 | Supply steps between 3.0, 3.3 and 3.6 V over 10.5 ms | `make model-records` | model fitted at tt (schematic) | 1.87 mV/V on the model, which understates the transistors' DC line sensitivity at tt |
 | Eleven PD wake-ups after off-times of 100 ns to 10 us and a long power-down | `make model-records` | model fitted at slow, and the schematic | 7.7 to 10.5 us to 0.5 % on the transistors, 7.9 to 10.6 us on the model, at most 0.29 us apart |
-| 200 mismatch samples | `make mismatch` | schematic, tt | sigma 5.37 mV |
+| 200 mismatch samples | `make mismatch` | extracted core, tt | sigma 5.59 mV |
 | Supply held at 2.7 V | `make hold` | schematic, cold | VREF rails at 2.43 V |
 
 ## Integration
