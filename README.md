@@ -167,9 +167,10 @@ below:
     make          # the typical benches: VREF, tempco, PSRR, wake-up, supply current
     make test     # the bench tests, the core's layout, then both sign-off runs
 
-`.ci/run` installs what the project uses and calls `make test`, which must
-finish within 20 minutes on 8 cores. The sign-off prints the time of each of
-its checks; the model bench, which runs nine transistor benches at each
+`.ci/run` installs what the project uses and calls `make test`. The
+specification aims at 30 minutes for CI on 8 cores; `make signoff` at eed7033
+took 25 minutes on 8 cores with nothing else running. The sign-off prints the
+time of each of its checks; the model bench, which runs nine transistor benches at each
 corner before the model, and the two planted faults take most of it. `make blocks` runs the block benches (pnp pair, realised gain, bias
 law in both resistor modes) at every corner, and `make records` the runs
 recorded outside CI.
