@@ -365,7 +365,7 @@ Figures in this section come from the extracted core with the other blocks as
 schematics. The trials ran a PD train deck outside the project's benches
 (pulses of 0.1 to 5 us in one run, 40 us on between them, 10 pF, PD through
 1 kOhm), which agreed with the pdpulse bench to 0.01 us where both ran. The
-final figures are from ``signoff sim`` of the pdpulse, wakeup and startup
+final figures are from `signoff sim` of the pdpulse, wakeup and startup
 benches at the five corners.
 
 **Wake-up after a short pulse missed 20 us.** In operation xmsense holds the
@@ -414,15 +414,15 @@ threshold below vdd, with the old sense device, kept the 1 us ramp at 18.6 us
 and the peak below 1.2 %, but the weaker injection slowed every wake-up:
 11.7 to 14.7 us after pulses at slow and 13.8 us after a long power-down.
 
-**Result.** ``signoff sim`` at the five corners: wake-up after pulses of 0.1
+**Result.** `signoff sim` at the five corners: wake-up after pulses of 0.1
 to 5 us in 8.4 to 10.6 us (worst at fast after 100 ns), peak after a pulse at
 most 1.08 %; wake-up from a long power-down 9.4 to 12.1 us, peak at most
 0.24 %; start-up after a 1 us ramp 11.7 to 17.8 us (slow); power-down current
 27.7 nA with PD at vdd and 35.1 nA at 0.7 VDD; supply current 45.1 uA. PSRR
 (49.6 to 62.6 dB), VREF and the noise estimate (200.6 uVrms) did not move.
-Over 20 fixed-seed mismatch samples at cold after a 0.5 us pulse (``signoff
-sim ... pdpulse --corner cold --samples 20``) the wake-up took 8.5 to 9.4 us,
-against 20.3 to 23.2 us before, with peaks of 0.11 to 0.27 %.
+Over 20 fixed-seed mismatch samples at cold after a 0.5 us pulse (`signoff
+sim signoff/sisgap.toml pdpulse --corner cold --samples 20 --at pulse=5e-7`)
+the wake-up took 8.5 to 9.4 us, with peaks of 0.11 to 0.27 %.
 
 Runs outside CI
 ---------------
