@@ -11,11 +11,11 @@ BLOCKS := pnp pairs bias bias_rtc
 all: typical
 
 # typical corner, no mismatch: vref, tempco, psrr, wake-up and supply current
-typical:
+typical: build/gds/sisgap_core.gds
 	@for bench in $(TYPICAL); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # block benches over temperature at every corner
-blocks:
+blocks: build/gds/sisgap_core.gds
 	@for corner in tt slow fast hot cold; do \
 	  for bench in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; \
 	done
@@ -53,7 +53,7 @@ pd-trip:
 	@mkdir -p build/records
 	@for corner in tt slow cold ss_hot ff_rhigh_hot; do $(SIGNOFF) sim $(RECORDS) pd_trip --corner $$corner --samples 0 | head -1; done | tee build/records/pd_trip.txt
 
-mismatch:
+mismatch: build/gds/sisgap_core.gds
 	@mkdir -p build/records
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 200 | tee build/records/mismatch.txt
 

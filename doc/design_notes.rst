@@ -188,6 +188,11 @@ the final VREF. Their overshoot was off by up to half a microvolt over VREF,
 0.00004 % (0.01059 % against 0.01062 % on the 1 us ramp at tt). The benches now write their waveforms to
 vector files, and model/measure.py takes the figures from the full samples.
 
+**`make` failed on a fresh clone.** The typical, blocks and mismatch targets
+run signoff/sisgap.toml, which simulates the drawn core's extraction, but did
+not build build/gds/sisgap_core.gds first, so every row gave no value. They
+now depend on it; `make` then took 3 min on a fresh clone with an empty HOME.
+
 Bias law for silicon
 --------------------
 
