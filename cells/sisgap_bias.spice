@@ -95,7 +95,7 @@ xmsu4 start vss su_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0
 * coupled to vdd and follows the ramp
 xmsucap vdd start vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2 of gate, start near 2.1 v at the end of a 1 us ramp at cold
 * start is reset to vdd in power-down, so that the leg injects after a PD pulse
-* of any length. the chain alone took about 8 us to lift it after a short pulse
+* of 100 ns or longer. the chain alone took about 8 us to lift it after a short pulse
 xmsureset start en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch, small
 * the sense device releases start while core_n is still below its final value.
 * a later release overshoots the bias current, vbt undershoots, and after a

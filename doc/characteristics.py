@@ -30,7 +30,7 @@ ROWS = [
     ("pdpulse_overshoot", "Overshoot after a PD pulse", "worst of pulses of 100 ns to 5 us", "%", 1, 2, "extracted core"),
     ("startup", "Start-up to 0.5 % after the ramp", "VDD ramp of 1 us", "us", 1, 1, "extracted core", "ramp=1e-06"),
     ("startup", "Start-up to 0.5 % after the ramp", "VDD ramp of 1 ms", "us", 1, 1, "extracted core", "ramp=0.001"),
-    ("startup_overshoot", "Start-up overshoot", "from VDD = 3.0 V on", "%", 1, 2, "extracted core"),
+    ("startup_overshoot", "Start-up overshoot", "VDD ramps of 1 us and 1 ms, from VDD = 3.0 V on", "%", 1, 2, "extracted core"),
     ("idd", "Supply current, enabled", "tt", "uA", 1, 1, "extracted core"),
     ("ipd", "Supply current, power-down", "fast, PD at VDD", "nA", 1, 1, "extracted core"),
     ("ipd_vih", "Supply current, power-down", "fast, PD at 0.7 VDD", "nA", 1, 1, "extracted core"),

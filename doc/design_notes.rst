@@ -382,7 +382,8 @@ and the bias waited for the chain. The pdpulse_wakeup row gave 17.9 to
 21.6 us at cold (five of its six pulses over 20 us) and up to 20.6 us at
 slow; a long power-down leaves start at vdd, which was the only case the
 wakeup row ran. Fix: a PMOS switch (xmsureset) holds start at vdd whenever en
-is low, so the leg injects after a pulse of any length.
+is low, so the leg injects after a pulse of 100 ns or longer, the shortest
+that the pdpulse row runs.
 
 **The reset start overshot VREF by 5.7 %.** With only the switch added, VREF
 peaked 5.7 % above final after a 100 ns pulse at slow and 4.4 % at cold.
@@ -670,7 +671,7 @@ edge outside its data and the record failed. Each window now starts 100 ns
 before its edge.
 
 **The model woke too soon after short off-times.** Once the bias restarted
-after a pulse of any length, the transistors woke sooner after a short power-
+after pulses of 100 ns and longer, the transistors woke sooner after a short power-
 down than after a long one (8.4 us after 100 ns, 11.7 us from a long one at
 slow, extracted core), because the pnp emitters and the pairs' sources keep
 their charge. A first model let its core node keep part of its value through

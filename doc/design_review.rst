@@ -139,6 +139,12 @@ sign-off run of this revision, with the core drawn and extracted
      - start held at VDD in power-down, released earlier
      - pdpulse_wakeup row
      - held: 10.6 us worst
+   * - Ramp window
+     - VREF near its high rail at 3.0 V after ramps around 100 us (cold, slow); PD pulses under 100 ns overshoot over 5 %
+     - minor
+     - datasheet states both; PD high at least 100 ns
+     - none
+     - open
    * - minor
      - small pnp at 4 uA adds high injection to delta VBE
      - minor

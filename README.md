@@ -29,7 +29,9 @@ sheet spread and real temperature coefficient move the current only a little.
 The tails run from their own gate line (vbt) near 0.1 V overdrive, set by a
 reference whose drain sits where the tails' drains sit, for headroom at 3.0 V
 and -40 C and for supply rejection. The bias's start-up node is held at VDD in
-power-down, so the bias restarts alike after a PD pulse of any length. On a
+power-down, so the bias restarts alike after a PD pulse of 100 ns or longer;
+a shorter pulse leaves the bias lines part way to VDD and VREF can overshoot
+by more than 5 %, so PD is kept high for at least 100 ns. On a
 wake-up the core's load nodes stay shorted until pair 1's current has arrived,
 so the output approaches its final value from below.
 
@@ -57,7 +59,7 @@ lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
 | Wake-up after a PD pulse of 100 ns to 5 us (own row) | 20 us | 9.7 us | 10.6 us, fast, 100 ns | extracted core |
 | Overshoot after a PD pulse of 100 ns to 5 us (own row) | 5 % | 0.74 % | 1.08 %, fast, 100 ns | extracted core |
 | Start-up after a 1 us or 1 ms supply ramp | 20 us | 13.9 us | 17.8 us, slow, 1 us | extracted core |
-| Start-up overshoot once VDD has passed 3.0 V (own row) | 5 % | 0.06 % | 0.10 %, fast | extracted core |
+| Start-up overshoot after a 1 us or 1 ms supply ramp, once VDD has passed 3.0 V (own row) | 5 % | 0.06 % | 0.10 %, fast | extracted core |
 | Supply current | 60 uA | 45.1 uA | | extracted core |
 | Power-down current, fast, 85 C, PD at VDD | 200 nA | | 27.7 nA | extracted core |
 | Power-down current, fast, 85 C, PD at VIH (own row) | 200 nA | | 35.1 nA | extracted core |
@@ -137,7 +139,7 @@ and are read by column position.
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog rail |
 | VSS | supply | 0 V | ground, also the pnp collectors |
-| PD | input | 3.3 V CMOS, VIH 0.7 VDD, VIL 0.3 VDD | high powers the macro down |
+| PD | input | 3.3 V CMOS, VIH 0.7 VDD, VIL 0.3 VDD | high powers the macro down; high for at least 100 ns |
 | VREF | output | about 1.18 V, 0 V in power-down | reference, 10 pF load |
 
 The PD input trips at 0.42 to 0.45 of VDD with no hysteresis (`make pd-trip`,

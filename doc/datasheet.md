@@ -42,7 +42,7 @@ load stays outside the core loop.
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog rail |
 | VSS | supply | 0 V | ground, also the pnp collectors |
-| PD | input | 3.3 V CMOS: VIL 0.3·VDD, VIH 0.7·VDD | high powers the macro down |
+| PD | input | 3.3 V CMOS: VIL 0.3·VDD, VIH 0.7·VDD | high powers the macro down; high for at least 100 ns |
 | VREF | output | about 1.18 V, 0 V in power-down | reference, up to 10 pF |
 
 The PD input has no hysteresis. It trips at 0.42 to 0.45 of VDD (PD trip record
@@ -95,7 +95,7 @@ Rows marked "own row" are the project's own checks beside the specification's.
 | Overshoot after a PD pulse (%) | worst of pulses of 100 ns to 5 us | 0.13 | 0.74 | 1.08 | at most 5.00 (own row) | extracted core |
 | Start-up to 0.5 % after the ramp (us) | VDD ramp of 1 us | 11.7 | 13.9 | 17.8 | at most 20.0 | extracted core |
 | Start-up to 0.5 % after the ramp (us) | VDD ramp of 1 ms | 0.0 | 0.0 | 0.0 | at most 20.0 | extracted core |
-| Start-up overshoot (%) | from VDD = 3.0 V on | 0.00 | 0.06 | 0.10 | at most 5.00 (own row) | extracted core |
+| Start-up overshoot (%) | VDD ramps of 1 us and 1 ms, from VDD = 3.0 V on | 0.00 | 0.06 | 0.10 | at most 5.00 (own row) | extracted core |
 | Supply current, enabled (uA) | tt |  | 45.1 |  | at most 60.0 | extracted core |
 | Supply current, power-down (nA) | fast, PD at VDD |  |  | 27.7 | at most 200.0 | extracted core |
 | Supply current, power-down (nA) | fast, PD at 0.7 VDD |  |  | 35.1 | at most 200.0 (own row) | extracted core |
@@ -181,8 +181,16 @@ These runs are made by make targets and recorded in the design notes, section
   start-up time once VDD has passed 3.0 V. Held at 2.7 V the core has no
   balance point and VREF rises to about 2.4 V (make hold, schematic, cold), so
   a chip that can sit below 3.0 V must hold PD high until the rail is up.
-- On a wake-up VREF approaches its final value from below; the overshoot rows
-  bound what the ramps and bias lines see.
+- On a wake-up VREF approaches its final value from below. The overshoot rows
+  hold for PD pulses of 100 ns and longer and for the supply ramps of 1 us and
+  1 ms that the start-up bench runs, not for every ramp or pulse. After a
+  supply ramp of around 100 us at the cold and slow corners VREF is still near
+  its high rail when VDD reaches 3.0 V, so it overshoots by more than the
+  start-up overshoot row allows, and it comes down within the start-up time. A
+  PD pulse shorter than 100 ns leaves the bias lines part way to VDD, and VREF
+  can then overshoot by more than 5 %. A load that cannot take this must wait
+  out the start-up time, or PD is held high until the rail is up and kept high
+  for at least 100 ns each time.
 
 ## Layout
 
