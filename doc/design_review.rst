@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 once more by reading the plan against the specification, and a third time
-after the first cut was simulated at the five corners (findings R11 to R19).
-Each finding below has its failing case, its severity, the fix or the reason
-for none, and the bench, row or run that covers it. Status is from the
+after the first cut was simulated at the five corners (findings R11 to R19),
+and again after the first release (R20 to R29). The fixes of R20 to R29 are
+not built in this revision, so those rows are open and their parts stand in
+the pending list. Each finding below has its failing case, its severity, the
+fix or the reason for none, and the bench, row or run that covers it. Status is from the
 sign-off run of this revision, with the core drawn and extracted
 (capacitance only) and the other blocks as schematics, at the five corners.
 
@@ -133,6 +135,66 @@ sign-off run of this revision, with the core drawn and extracted
      - the steps were numerical (reltol 1e-3); the temperature benches run at 1e-5 and give no figure for a second difference above 0.5 mV or a point where VREF differs from VBG by more than 5 mV
      - tempco and tempco_rtc gates
      - held: largest step 0.1 mV
+   * - R20
+     - current pushed into VREF drives it up to the drive devices' drain junctions, because the output stage sinks a fixed 8.5 uA
+     - serious
+     - class-AB output stage, not built
+     - load bench, not built
+     - open
+   * - R21
+     - a supply dip to 2.7 V at cold or slow sends VREF near 2.4 V instead of low
+     - serious
+     - fail-low circuit, not built; the datasheet asks for PD high below 3.0 V
+     - dip bench, not built; make hold records the railed state
+     - open
+   * - R22
+     - the tempco limit holds per part but is judged on nominal devices only
+     - serious
+     - tempco over 30 samples and re-centred ratio groups, not built
+     - tempco row over samples, not built
+     - open
+   * - R23
+     - the m mirror, the folding mirror and pair 2 do not cancel gradients as drawn
+     - serious
+     - new device orders and one island for each pair-2 device, not built
+     - centroid test, not built; core DRC and LVS
+     - open
+   * - R24
+     - model_vref restates the running loop, so no fault can fail it
+     - serious
+     - parameters from open-loop block benches, not built
+     - model_vref as a prediction, not built
+     - open: 0.50 mV is a fit residual
+   * - R25
+     - six TRIM input stages at VIL would break the power-down limit
+     - serious
+     - TRIM stages footed by en; TRIM is not built
+     - ipd with every TRIM pin at VIL and VIH, not built
+     - open, no TRIM port
+   * - R26
+     - the six-bit trim range is asymmetric
+     - moderate
+     - at least 25 mV each side at every corner; trim not built
+     - 64-code sweep, not built
+     - open
+   * - R27
+     - the netlist_label pending row blamed the tool for a correct label
+     - moderate
+     - the row no longer starts with tool:; the datasheet's source column is not yet read from the run
+     - pending list
+     - partly
+   * - R28
+     - the measurement code accepts a cut tempco or transient record
+     - moderate
+     - span and stop checks, not built
+     - cut-record cases, not built
+     - open
+   * - R29
+     - pd_trip, tau_off, vdd_min and slew_rate are silent model defaults
+     - moderate
+     - tau_off stated in the model with its reason; the other three not yet
+     - model text
+     - open for three
    * - PD pulse
      - after a PD pulse of 0.1 to 5 us the start node stayed low: wake-up 21.6 us at cold
      - serious

@@ -79,7 +79,8 @@ lock: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C), fast (ff,
 The behavioural model (`model/sisgap.va`, Verilog-A with `ddt` only, compiled
 with OpenVAF by `make model`) is fitted at each corner from the block benches
 and run against the transistors by the model bench (`model/flow.py`); its
-rows are marked "model". The datasheet is `doc/datasheet.md`. Every unmet row,
+rows are marked "model". Those benches run the core's loop closed, so the
+model_vref row measures the fit's residual and is not yet a prediction. The datasheet is `doc/datasheet.md`. Every unmet row,
 every part not built and every stretch miss is listed with its reason in
 `signoff/pending`, which CI prints; among them, the fs crossing at 85 C, where
 pair 1's drain margin falls to 0.04 V (`make crossings`, schematic).
